@@ -1,0 +1,99 @@
+"""Figures of the VCO decks, read from the wrdata files that each deck leaves in its run folder."""
+
+import os
+import sys
+from pathlib import Path
+
+from loop import phase_margin
+from waveform import MeasureError, frequency, read_wrdata, settle_time, swing
+
+CYCLES = 20
+TUNE_CYCLES = 10
+
+
+class NotToggling(Exception):
+    """The circuit ran but did not do what the figure measures."""
+
+
+def folder():
+    return Path(os.environ["SIGNOFF_DIR"])
+
+
+def supply():
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+def clock_wave(name, vectors=("clk_out",)):
+    time, values = read_wrdata(folder() / name, vectors)
+    return time, values
+
+
+def guarded(function, *arguments, **keywords):
+    """A MeasureError raised on a wave that was read is the circuit's failure, not the bench's."""
+    try:
+        return function(*arguments, **keywords)
+    except MeasureError as error:
+        raise NotToggling(str(error)) from error
+
+
+def clock():
+    time, values = clock_wave("clock.dat")
+    level = supply() / 2
+    least = guarded(swing, time, values["clk_out"], CYCLES, level)
+    return {"swing_pct": 100 * least / supply(), "f_mid_ghz": guarded(frequency, time, values["clk_out"], level, CYCLES) / 1e9}
+
+
+def tune():
+    found = {}
+    for end in ("lo", "hi"):
+        time, values = clock_wave(f"tune_{end}.dat")
+        found[f"f_{end}_ghz"] = guarded(frequency, time, values["clk_out"], supply() / 2, TUNE_CYCLES) / 1e9
+    return found
+
+
+def startup():
+    found = {}
+    for end in ("lo", "hi"):
+        time, values = clock_wave(f"startup_{end}.dat", ("clk_out", "xvco.vbn"))
+        found[f"t_start_{end}_ns"] = guarded(settle_time, time, values["clk_out"], supply() / 2) * 1e9
+        vbn = values["xvco.vbn"]
+        final = vbn[-1]
+        within = abs(vbn - final) > 0.02 * abs(final)
+        found[f"vbn_settle_{end}_ns"] = time[within.nonzero()[0][-1] + 1] * 1e9 if within.any() else 0.0
+    found["t_start_ns"] = max(found["t_start_lo_ns"], found["t_start_hi_ns"])
+    return found
+
+
+def stb():
+    found = {}
+    for control in ("lo", "mid", "hi"):
+        frequencies, values = read_wrdata(folder() / f"stb_{control}.dat", ("gain_db", "phase_deg"))
+        margin, crossover = guarded(phase_margin, frequencies, values["gain_db"], values["phase_deg"])
+        found[f"pm_{control}_deg"] = margin
+        found[f"f_unity_{control}_mhz"] = crossover / 1e6
+    found["pm_deg"] = min(found[f"pm_{control}_deg"] for control in ("lo", "mid", "hi"))
+    return found
+
+
+BENCHES = {"clock": clock, "tune": tune, "startup": startup, "stb": stb}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: post.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]]()
+    except NotToggling as error:
+        print(f"# {argv[1]}: no figure, the circuit did not do what is measured: {error}")
+        return 0
+    except MeasureError as error:
+        print(f"post.py {argv[1]} failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,18 @@
+* SUPPLIES
+vbuffer vddbuf 0 {vdd} $ buffer current is not the IP's
+vreference vddref 0 {vdd} $ reference current returns to vss, not through vsupply
+
+* CONTROL
+* An off-chip driver, 10 kOhm with 2 pF at the pin.
+vcontrol vctrl_src 0 {vctrl}
+rcontrol vctrl_src vctrl 10k
+ccontrol vctrl 0 2p
+
+* REFERENCE CURRENT
+ireference vddref iref {iref}
+rreference vddref iref 1meg
+creference vddref iref 0.2p
+
+* CLOCK BUFFER
+xbuffer clk_buf clk_out vddbuf 0 sg13g2_buf_8
+cbuffer clk_buf 0 50f

@@ -1,0 +1,18 @@
+VCO start-up from a supply ramp
+.include ../spice/vco.sp
+.include fixture.sp
+
+* The IP supply ramps from 0 in 20 ns. The kick comes at the end of the ramp.
+vsupply vdd 0 pwl(0 0 20n {vdd})
+.param vctrl={vctrl_lo} tkick=20n
+.csparam vctrl_hi={vctrl_hi}
+
+.control
+save v(clk_out) v(xvco.vbn)
+tran 2p 250n 0 2p
+wrdata startup_lo.dat v(clk_out) v(xvco.vbn)
+alter vcontrol dc=$&vctrl_hi
+tran 2p 250n 0 2p
+wrdata startup_hi.dat v(clk_out) v(xvco.vbn)
+.endc
+.end

@@ -1,0 +1,17 @@
+VCO frequency at both ends of the control range
+.include ../spice/vco.sp
+.include fixture.sp
+
+vsupply vdd 0 {vdd}
+.param vctrl={vctrl_lo} tkick=0
+.csparam vctrl_hi={vctrl_hi}
+
+.control
+save v(clk_out)
+tran 2p 30n 0 2p
+wrdata tune_lo.dat v(clk_out)
+alter vcontrol dc=$&vctrl_hi
+tran 2p 30n 0 2p
+wrdata tune_hi.dat v(clk_out)
+.endc
+.end

@@ -1,0 +1,168 @@
+"""Command benches of the VCO that search the control for a frequency, or sweep it."""
+
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+from search import SearchError, search_control
+from waveform import MeasureError, duty, frequency, mean_over_periods, read_wrdata
+
+ROOT = Path(__file__).resolve().parents[1]
+CYCLES = 10
+DUTY_CYCLES = 20
+RUNS = 4
+FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|^error:|timestep too small|simulation\(s\) aborted|no such vector")
+
+
+class SimulationFailed(Exception):
+    pass
+
+
+def setting(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value in (None, ""):
+        raise SimulationFailed(f"SIGNOFF_{name.upper()} is not set")
+    return value
+
+
+def simulate(label, control, volts, step="2p"):
+    """One transient of the whole VCO. Returns (time, clk_out, supply current) from the run's wrdata file."""
+    folder = Path(setting("dir"))
+    deck = folder / f"{label}.sp"
+    deck.write_text("\n".join([
+        f"vcobench {label}",
+        f".include {setting('header')}",
+        f".include {setting('netlist')}",
+        f".include {ROOT}/spice/vco.sp",
+        f".include {ROOT}/benches/fixture.sp",
+        "vsupply vdd 0 {vdd}",
+        f".param vdd={volts} vctrl={control} tkick=0",
+        f".tran {step} 30n 0 {step}",
+        ".control",
+        "save v(clk_out) i(vsupply)",
+        "run",
+        f"wrdata {label}.dat v(clk_out) i(vsupply)",
+        ".endc",
+        ".end",
+        "",
+    ]))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    (folder / f"{label}.log").write_text(done.stdout + done.stderr)
+    if done.returncode or FAILURE.search(done.stdout + done.stderr):
+        raise SimulationFailed(f"ngspice failed in {label}; see {folder / label}.log")
+    try:
+        time, values = read_wrdata(folder / f"{label}.dat", ("clk_out", "i(vsupply)"))
+    except MeasureError as error:
+        raise SimulationFailed(f"{label}: {error}") from error
+    return time, values["clk_out"], values["i(vsupply)"]
+
+
+def clock_frequency(time, clock, volts):
+    """Frequency at clk_out, or 0 where the ring did not run for enough cycles."""
+    try:
+        return frequency(time, clock, volts / 2, CYCLES)
+    except MeasureError:
+        return 0.0
+
+
+class Runs:
+    """Numbered transients at one supply, for a search."""
+
+    def __init__(self, volts, step="2p"):
+        self.volts, self.step, self.count, self.last = volts, step, 0, None
+
+    def __call__(self, control):
+        self.count += 1
+        time, clock, current = simulate(f"run{self.count}", control, self.volts, self.step)
+        self.last = (control, time, clock, current)
+        return clock_frequency(time, clock, self.volts)
+
+
+def find(target, runs):
+    """Search the control for the target frequency. The last run is the one found.
+
+    The ends of the control range are run first, and RUNS more runs inside the bracket follow.
+    """
+    lo, hi = float(setting("vctrl_lo")), float(setting("vctrl_hi"))
+    ends = runs(lo), runs(hi)
+    result = search_control(runs, target, lo, hi, runs=RUNS, f_lo=ends[0], f_hi=ends[1])
+    print(f"# search for {target / 1e9:g} GHz: " + ", ".join(f"{x:.4f} V {f / 1e9:.4f} GHz" for x, f in result.history))
+    if runs.last[0] != result.x:
+        runs(result.x)
+    return result
+
+
+def supply_bench():
+    volts = float(setting("vdd"))
+    result = find(1.2e9, Runs(volts))
+    found = []
+    for index, level in enumerate(numpy.linspace(float(setting("vdd_lo")), float(setting("vdd_hi")), 5)):
+        time, clock, _ = simulate(f"supply{index}", result.x, level)
+        found.append(clock_frequency(time, clock, level))
+        print(f"f_{index}_ghz = {found[-1] / 1e9:.6g}")
+    if min(found) <= 0:
+        raise MeasureError("the ring stopped at one supply of the sweep")
+    return {"vctrl_v": result.x, "df_pct": 100 * (max(found) - min(found)) / 1.2e9}
+
+
+def duty_bench():
+    volts = float(setting("vdd"))
+    runs = Runs(volts, "1p")
+    result = find(1.6e9, runs)
+    _, time, clock, _ = runs.last
+    return {"vctrl_v": result.x, "f_ghz": result.f / 1e9, "duty_pct": duty(time, clock, volts / 2, DUTY_CYCLES)}
+
+
+def power_bench():
+    volts = float(setting("vdd"))
+    runs = Runs(volts)
+    result = find(1.2e9, runs)
+    _, time, clock, current = runs.last
+    # ngspice gives a source's delivered current as negative
+    mean = mean_over_periods(time, current, clock, volts / 2, CYCLES)
+    return {"vctrl_v": result.x, "f_ghz": result.f / 1e9, "idd_ma": -1e3 * mean}
+
+
+def tuning_bench():
+    volts = float(setting("vdd"))
+    controls = numpy.linspace(float(setting("vctrl_lo")), float(setting("vctrl_hi")), 14)
+
+    def one(pair):
+        index, control = pair
+        time, clock, _ = simulate(f"tuning{index}", control, volts)
+        return clock_frequency(time, clock, volts)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(4, os.cpu_count() or 1)) as pool:
+        found = list(pool.map(one, enumerate(controls)))
+    for control, value in zip(controls, found):
+        print(f"# vctrl {control:.3f} V  f {value / 1e9:.4f} GHz")
+    return {f"f_{index}_ghz": value / 1e9 for index, value in enumerate(found)}
+
+
+BENCHES = {"supply": supply_bench, "duty": duty_bench, "power": power_bench, "tuning": tuning_bench}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: vcobench.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]]()
+    except (SearchError, MeasureError) as error:
+        print(f"# {argv[1]}: no figure, the circuit did not reach what is measured: {error}")
+        return 0
+    except (SimulationFailed, subprocess.TimeoutExpired) as error:
+        print(f"vcobench.py {argv[1]} failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

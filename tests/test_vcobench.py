@@ -1,0 +1,90 @@
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import vcobench  # noqa: E402
+
+STEP = 2e-12
+
+
+def square(frequency, high_share=0.5, volts=1.2, stop=30e-9):
+    time = numpy.arange(0, stop, STEP)
+    phase = (time * frequency) % 1.0
+    return time, numpy.where(phase < high_share, volts, 0.0)
+
+
+def tuning_curve(control, volts):
+    """1.2 GHz at 0.5 V and 1.2 V, with a 1% rise from 1.08 to 1.32 V."""
+    return 2.4e9 * control * (1 + 0.01 * (volts - 1.2) / 0.24)
+
+
+@pytest.fixture
+def corner(monkeypatch, tmp_path):
+    for name, value in {"dir": tmp_path, "vdd": 1.2, "vctrl_lo": 0.2, "vctrl_hi": 0.85, "vdd_lo": 1.08, "vdd_hi": 1.32}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(value))
+    return monkeypatch
+
+
+def fake(curve, high_share=0.5, current=-1e-3):
+    def simulate(label, control, volts, step="2p"):
+        time, clock = square(curve(control, volts), high_share, volts)
+        ripple = 0.2e-3 * numpy.sin(2 * numpy.pi * 1e9 * time)
+        return time, clock, current + ripple
+
+    return simulate
+
+
+def test_supply_spread_is_read_over_the_target(corner):
+    corner.setattr(vcobench, "simulate", fake(tuning_curve))
+    figures = vcobench.supply_bench()
+    assert figures["vctrl_v"] == pytest.approx(0.5, abs=0.003)
+    assert figures["df_pct"] == pytest.approx(1.0, rel=0.05)
+
+
+def test_supply_spread_is_positive_when_frequency_falls_with_supply(corner):
+    corner.setattr(vcobench, "simulate", fake(lambda control, volts: tuning_curve(control, 2.4 - volts)))
+    assert vcobench.supply_bench()["df_pct"] == pytest.approx(1.0, rel=0.05)
+
+
+def test_power_is_positive_supply_current_in_milliamperes(corner):
+    corner.setattr(vcobench, "simulate", fake(tuning_curve, current=-1.3e-3))
+    figures = vcobench.power_bench()
+    assert figures["f_ghz"] == pytest.approx(1.2, rel=0.005)
+    assert figures["idd_ma"] == pytest.approx(1.3, rel=0.01)
+
+
+def test_duty_reads_high_time_not_low_time(corner):
+    corner.setattr(vcobench, "simulate", fake(tuning_curve, high_share=0.45))
+    figures = vcobench.duty_bench()
+    assert figures["f_ghz"] == pytest.approx(1.6, rel=0.005)
+    assert figures["duty_pct"] == pytest.approx(45, abs=0.3)
+
+
+def test_stopped_ring_reads_zero_frequency():
+    time = numpy.arange(0, 30e-9, STEP)
+    assert vcobench.clock_frequency(time, numpy.full_like(time, 0.6), 1.2) == 0.0
+
+
+def test_missing_setting_fails(corner):
+    corner.delenv("SIGNOFF_VDD_HI")
+    corner.setattr(vcobench, "simulate", fake(tuning_curve))
+    with pytest.raises(vcobench.SimulationFailed):
+        vcobench.supply_bench()
+
+
+def test_unreachable_target_gives_no_figure(corner, capsys):
+    corner.setattr(vcobench, "simulate", fake(lambda control, volts: 0.5e9 + control * 1e8))
+    assert vcobench.main(["vcobench.py", "power"]) == 0
+    printed = capsys.readouterr().out
+    assert "idd_ma =" not in printed and "no figure" in printed
+
+
+def test_garbled_wave_fails(corner, tmp_path):
+    (tmp_path / "run1.dat").write_text("0 1.2 0 -1e-3\n1e-12 x 1e-12 -1e-3\n")
+    corner.setattr(vcobench.subprocess, "run", lambda *args, **keywords: type("Done", (), {"returncode": 0, "stdout": "", "stderr": ""})())
+    with pytest.raises(vcobench.SimulationFailed):
+        vcobench.simulate("run1", 0.5, 1.2)
