@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all tuning test check signoff lock clean
+.PHONY: all tuning test check signoff crossings lock clean
 
 all: tuning
 
@@ -13,12 +13,19 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
 check: test signoff
+
+# Crossings of the corners, outside CI, one bench at a time
+CROSSING_BENCH ?= startup
+CROSSING_CORNER ?= ff_hot_rwcs
+crossings:
+	signoff sim benches/crossings.toml $(CROSSING_BENCH) --corner $(CROSSING_CORNER)
 
 lock:
 	signoff lock

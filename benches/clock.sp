@@ -5,7 +5,8 @@ VCO clock at mid control
 vsupply vdd 0 {vdd}
 .param vctrl={vctrl_mid} tkick=0
 
-.tran 2p 30n 0 2p
+* The stop time lies off the 2 ps grid, because ngspice fails with "timestep too small" on a round-off step at a stop on the grid.
+.tran 2p 29.9991n 0 2p
 .control
 save v(clk_out)
 run

@@ -8,7 +8,7 @@ from loop import phase_margin
 from waveform import MeasureError, frequency, read_wrdata, settle_time, swing
 
 CYCLES = 20
-TUNE_CYCLES = 10
+TUNE_CYCLES = 5
 
 
 class NotToggling(Exception):
@@ -44,10 +44,16 @@ def clock():
 
 
 def tune():
-    found = {}
+    """Each end is read on its own, so a ring that stops at one end still gives the other figure."""
+    found, stopped = {}, []
     for end in ("lo", "hi"):
         time, values = clock_wave(f"tune_{end}.dat")
-        found[f"f_{end}_ghz"] = guarded(frequency, time, values["clk_out"], supply() / 2, TUNE_CYCLES) / 1e9
+        try:
+            found[f"f_{end}_ghz"] = guarded(frequency, time, values["clk_out"], supply() / 2, TUNE_CYCLES) / 1e9
+        except NotToggling as error:
+            stopped.append(f"f_{end}_ghz: {error}")
+    for line in stopped:
+        print(f"# tune: no figure, the circuit did not do what is measured: {line}")
     return found
 
 

@@ -6,12 +6,13 @@ vsupply vdd 0 {vdd}
 .param vctrl={vctrl_lo} tkick=0
 .csparam vctrl_hi={vctrl_hi}
 
+* The stop times lie off the 2 ps grid, because ngspice fails with "timestep too small" on a round-off step at a stop on the grid.
 .control
 save v(clk_out)
-tran 2p 30n 0 2p
+tran 2p 29.9991n 0 2p
 wrdata tune_lo.dat v(clk_out)
 alter vcontrol dc=$&vctrl_hi
-tran 2p 30n 0 2p
+tran 2p 29.9991n 0 2p
 wrdata tune_hi.dat v(clk_out)
 .endc
 .end

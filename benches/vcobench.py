@@ -16,6 +16,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CYCLES = 10
 DUTY_CYCLES = 20
 RUNS = 4
+# Off the time-step grid, because ngspice fails with "timestep too small" on a round-off step at a stop on the grid
+STOP = "29.9991n"
 FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|^error:|timestep too small|simulation\(s\) aborted|no such vector")
 
 
@@ -42,7 +44,7 @@ def simulate(label, control, volts, step="2p"):
         f".include {ROOT}/benches/fixture.sp",
         "vsupply vdd 0 {vdd}",
         f".param vdd={volts} vctrl={control} tkick=0",
-        f".tran {step} 30n 0 {step}",
+        f".tran {step} {STOP} 0 {step}",
         ".control",
         "save v(clk_out) i(vsupply)",
         "run",

@@ -6,26 +6,36 @@ xpbiassink pbias iref vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9
 xpbiasdiode pbias pbias vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 4 um fingers near weak inversion, so the OTA tail has a low Vdsat
 
 * REFERENCE VOLTAGE
-xrefsource reference pbias vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* The reference has its own 2 um mirror with a cascoded sink, because a reference that moved with vdd moved the copy current by a third at mid control.
+xrefcascode refgate cascode refsinkdrain vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xrefsink refsinkdrain iref vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 4 uA, a fifth of iref
+xrefdiode refgate refgate vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ long, so the source sees little of its drain voltage
+xrefsource reference refgate vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xrref reference vss vss rppd w=0.5u l=28u b=3 $ 58 kOhm, about 0.28 V at every corner, which sits with the control threshold at ss_cold
 
 * CONTROL PAIR
 * The copy current is subtracted at the difference node, never at vbp, so a copy current larger than the control current is clipped by the one-way mirror and cannot eat the floor.
-xcontrol difference vctrl controlsource vss sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ wide for a low Vgs, leaving headroom under the difference node
+xcontrol difference vctrl controlsource vss sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ 2 um for output resistance, since its drain follows vdd; wide for a low Vgs
 xrcontrol controlsource vss vss rppd w=1u l=22u b=3 $ 24 kOhm sets about 300 uA a stage at ss_cold and vctrl 0.85 V
-xcopy copydrain reference copysource vss sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ matched to the control device
+xcopy copydrain reference copysource vss sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ matched to the control device
 xrcopy copysource vss vss rppd w=1u l=22u b=3
 xcopydiode copydrain copydrain vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xcopysource difference copydrain vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * ONE-WAY MIRROR
-xdifferencediode difference difference vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ wide for a low Vsg, the control device needs the headroom at ss_cold
-xdifferencemirror sinkgate difference vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xsinkdiode sinkgate sinkgate vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xcontrolsink vbp sinkgate vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ gain of two, halves the current in the control branch
+xdifferencediode difference difference vdd vdd sg13_lv_pmos w=64u l=1u ng=16 as=14.08p ad=12.16p ps=84.88u pd=69.84u $ wide for a low Vsg, the control device needs the headroom at ss_cold; 1 um because the mirror's drain does not follow vdd
+xdifferencemirror sinkgate difference vdd vdd sg13_lv_pmos w=64u l=1u ng=16 as=14.08p ad=12.16p ps=84.88u pd=69.84u
+xsinkdiode sinkgate sinkgate vss vss sg13_lv_nmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ 4 um, as the sink below
+xcontrolsink sinkdrain sinkgate vss vss sg13_lv_nmos w=32u l=4u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ gain of two halves the current in the control branch, 4 um for output resistance
 
 * FLOOR
-xfloor vbp iref vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 4 uA nominal gives about 45 uA a stage at ff_hot
+xfloor sinkdrain iref vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 4 uA nominal gives about 45 uA a stage at ff_hot
+
+* CASCODE
+* The control and floor sinks reach vbp through one cascode. vbp follows vdd, and without it the sinks' drain voltage moved the tail current by 8% across the supply range at ss_cold.
+xcascodesource cascode pbias vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xcascodediode cascode cascode vss vss sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long and narrow, so the gate sits near 0.58 V and the sinks keep 0.16 V at ss_cold
+xcascode vbp cascode sinkdrain vss sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ wide for a 0.1 V Vdsat under vbp at 0.36 V (ss_cold, vctrl_hi)
 
 * SWING DIODE
 xvbpdiode vbp vbp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ a quarter of one load device, so each tail carries eight times the diode current

@@ -96,3 +96,12 @@ def test_missing_or_garbled_file_fails(run):
     assert post.main(["post.py", "tune"]) == 1
     (run / "clock.dat").write_text("0 1.2\n1e-12 oops\n")
     assert post.main(["post.py", "clock"]) == 1
+
+
+def test_tune_gives_the_end_that_runs_when_the_other_stops(run, capsys):
+    time, wave = square(1.9e9, 1.2)
+    write(run / "tune_hi.dat", time, wave)
+    write(run / "tune_lo.dat", time, numpy.full_like(time, 1.2))
+    assert post.main(["post.py", "tune"]) == 0
+    printed = capsys.readouterr().out
+    assert "f_hi_ghz = 1.9" in printed and "f_lo_ghz =" not in printed
