@@ -141,9 +141,7 @@ def tuning_bench():
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(4, os.cpu_count() or 1)) as pool:
         found = list(pool.map(one, enumerate(controls)))
-    for control, value in zip(controls, found):
-        print(f"# vctrl {control:.3f} V  f {value / 1e9:.4f} GHz")
-    return {f"f_{index}_ghz": value / 1e9 for index, value in enumerate(found)}
+    return {f"f_{round(control * 1000)}mv_ghz": value / 1e9 for control, value in zip(controls, found)}
 
 
 BENCHES = {"supply": supply_bench, "duty": duty_bench, "power": power_bench, "tuning": tuning_bench}

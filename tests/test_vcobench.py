@@ -88,3 +88,11 @@ def test_garbled_wave_fails(corner, tmp_path):
     corner.setattr(vcobench.subprocess, "run", lambda *args, **keywords: type("Done", (), {"returncode": 0, "stdout": "", "stderr": ""})())
     with pytest.raises(vcobench.SimulationFailed):
         vcobench.simulate("run1", 0.5, 1.2)
+
+
+def test_tuning_names_each_frequency_by_its_control(corner):
+    corner.setattr(vcobench, "simulate", fake(tuning_curve))
+    figures = vcobench.tuning_bench()
+    assert len(figures) == 14
+    assert figures["f_200mv_ghz"] == pytest.approx(0.48, rel=0.005)
+    assert figures["f_850mv_ghz"] == pytest.approx(2.04, rel=0.005)
