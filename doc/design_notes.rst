@@ -1,22 +1,68 @@
 Design notes
 ============
 
+The VCO is a four-stage differential ring of NMOS pairs with symmetric PMOS loads. A replica stage and a
+five-transistor OTA set every tail current so that the low level of a switched stage equals ``vbp``,
+which a PMOS diode sets below VDD from the control current. Figures quoted here are from the schematic,
+run with ``signoff sim`` at the named corner on the circuit of the same commit.
+
+Operating point
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Tail current a stage at ``vctrl_lo`` (uA)
+     - 35
+     - 32
+     - 46
+   * - Tail current a stage at ``vctrl_hi`` (uA)
+     - 326 to 340
+     - 270 to 286
+     - 395 to 410
+   * - Swing (VDD - ``vbp``) from ``vctrl_lo`` to ``vctrl_hi`` (V)
+     - 0.46 to 0.65
+     - 0.57 to 0.72
+     - 0.34 to 0.56
+
+The tail currents and swings come from the ``operating`` bench at 1.08 and 1.32 V (the replica
+tail's current, lower value at 1.08 V). Each tail carries
+eight times the ``vbp`` diode current, because the diode is a quarter of one load device and each side
+of a stage has two.
+
 Changes to the architecture
 ---------------------------
 
 One-polarity converter
   The converter is a self-biased NMOS-input amplifier with a PMOS mirror load and a tail gated by the
-  mirror node, followed by an inverter. The complementary self-biased form has no bias point at the
-  slow corners, because Vtn + \|Vtp\| reaches 1.08 V at 27 C and more in the cold, and its PMOS half is
-  off at the ring's high common mode.
+  mirror node, followed by an inverter whose P/N ratio trims the duty cycle. The complementary
+  self-biased form has no bias point at the slow corners, because Vtn + \|Vtp\| reaches 1.08 V at 27 C
+  and more in the cold, and its PMOS half is off at the ring's high common mode.
 
 One-way control mirror
   The control current is the difference between the degenerated control NMOS and a matched copy at an
-  internal reference. The difference is taken at its own node and passed through a one-way mirror, so
-  a negative difference at the bottom of the control range clips to zero, and the floor current from
-  iref is added after it. Returning the copy's current straight to ``vbp`` would let a negative
-  difference eat the floor current with fast transistors and high resistors, and stop the ring inside
-  the control range.
+  internal reference near 0.28 V. The difference is taken at its own node and passed through a one-way
+  mirror, so a negative difference at the bottom of the control range clips to zero, and the floor
+  current from iref is added after it. Returning the copy's current straight to ``vbp`` would let a
+  negative difference eat the floor current with fast transistors and high resistors, and stop the ring
+  inside the control range. With the mirror, the ring runs at ``vctrl_lo`` at ff_hot with worst-case
+  resistors (``ff_hot_rwcs`` in ``benches/crossings.toml``), as the design review table records.
+
+Cascoded sinks into ``vbp``
+  The control and floor sinks reach ``vbp`` through one NMOS cascode, and the reference has a mirror of
+  its own with 2 um devices and a cascoded sink. ``vbp`` follows VDD, so every sink drain and every
+  mirror whose drain follows VDD moved the tail current with the supply. The control NMOS and its copy
+  were lengthened to 2 um for the same reason. This adds eight devices to ``vco_bias``.
+
+Search within four runs inside the bracket
+  A search for the control of a given frequency runs both ends of the control range and then at most
+  four runs of Illinois regula falsi inside the bracket, six runs in all. The plan's four runs in all
+  left two runs between the ends, which does not reach 0.5% on a tuning curve that is flat at the bottom
+  and bends at the top, and a bench must not measure duty or supply current at the wrong frequency.
 
 Loop-gain bench wiring
   The stability bench wires ``vco_bias``, ``vco_ota``, ``vco_core`` and ``vco_d2s`` itself, with a 0 V
@@ -25,8 +71,49 @@ Loop-gain bench wiring
 Design failures
 ---------------
 
+Replica tail in triode at ss_hot
+  With 8/0.5 um tails, the replica tail left saturation above about 0.7 V of control at ss_hot, the
+  replica error reached 30 mV at ``vctrl_hi`` and the loop gain fell below 0 dB. The tails were widened
+  to 16/0.5 um, which brought the error to 3.4 mV and the phase margin to 71 degrees there.
+
+Supply shift of the control path
+  The first cut moved 10.2% from 1.08 to 1.32 V at ss_cold, because the sinks into ``vbp`` ran 8% more
+  current at the top of the supply. Cascoding them overcorrected tt to 4.1%, where the reference mirror
+  now dominated by raising the subtracted copy current. With the reference on its own cascoded mirror
+  and the control path lengthened, the supply bench gave 0.22% at tt and 5.24% at ss_cold.
+
+Slow start-up at the bottom of the control range
+  That lengthened control path (4 um sinks, a 64/1 um one-way mirror) took 219 ns to settle after the
+  supply ramp at ss_hot and ``vctrl_lo`` in CI, against at most 200 ns. At ``vctrl_lo`` the one-way
+  mirror carries a clipped current, so its gate and the sink gate settle on a leakage-sized current, and
+  the large gates stretched that tail. The sinks went back to 1 um, since the cascode now holds their
+  drain, and the mirror back to 32/0.5 um. Start-up is now 94 to 136 ns at the five corners, and the
+  supply bench gives 1.10% at tt, 0.64% at ff_hot, 1.53% at ff_cold, 2.14% at ss_hot and 6.70% at
+  ss_cold. The ss_cold figure stays open.
+
+Crossing starvation at ss_cold
+  At 1.08 V the stage-1 tail sits 109 mV (ss_cold) and 129 mV (tt) below the model's Vdsat at the
+  crossing with the control at ``vctrl_hi``, and it carries 205 uA against the replica's 270 uA at
+  ss_cold. Most of the remaining supply shift at ss_cold rises in the first 60 mV above 1.08 V, which
+  points at this starvation. It stays open for the corner work, where the pair and tail sizes are
+  to be set from the crossing condition of the plan.
+
 Slow-cold swing above the plan
-  With an ideal replica loop on the first-cut delay cell (loads 8/0.13 um), ss_cold reaches only about
-  1.1 GHz at a 0.65 V swing and needs about 0.7 V for 1.8 GHz, against the plan's 0.6 V. The PMOS
-  threshold roll-off of the kit is weak (0.52 V at 0.13 um against 0.44 V at 1 um, ss_cold), so a
-  longer load buys little and adds gate capacitance. Open for the corner work.
+  ss_cold needs a swing of about 0.72 V at ``vctrl_hi`` to reach 1.74 GHz, against the plan's 0.6 V. The
+  PMOS threshold roll-off of the kit is weak (0.52 V at 0.13 um against 0.44 V at 1 um, ss_cold), so a
+  longer load buys little and adds gate capacitance.
+
+ngspice stop time on the step grid
+  A transient whose stop time is a whole number of 2 ps steps failed with "timestep too small" at the
+  stop time at some corners, with a remaining step of 2.5e-24 s. The stop times were moved off the grid
+  (29.9991 ns and 249.9991 ns). ngspice also writes the stop time twice in a wrdata file, so the reader
+  keeps the last sample of a repeated time.
+
+Slow floor at ss_cold
+  At ``vctrl_lo`` the ring runs at 0.29 GHz at ss_cold, so only eight rising edges fit in 30 ns. The
+  tune bench reads the last five periods for that reason.
+
+Duty cycle at ss_cold
+  The converter's duty cycle at 1.6 GHz spans 47.6% to 52.9% over the corners, with ss_cold 0.06% inside
+  the limit. The inverter's P/N ratio trims the middle of that spread, not its width, so a wider margin
+  needs the converter's corner spread reduced.

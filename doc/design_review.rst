@@ -19,4 +19,81 @@ First review
      - Severity
      - Fix
      - Test or run
-REVIEW_ROWS
+   * - 1
+     - Tail out of saturation at every crossing at 1.08 V, worst at ss_cold, which the switched replica never sees.
+     - serious
+     - Pair length 0.2 um from the threshold roll-off, tails widened to 16/0.5 um. The crossing condition is still missed by the model's Vdsat and stays open.
+     - ``operating`` bench at ``vctrl_hi``, 1.08 V: stage-1 tail Vds 123 mV against Vdsat 252 mV at tt, 90 mV against 198 mV at ss_cold (205 uA against the replica's 270 uA). Listed in ``signoff/pending`` as crossing_headroom. Supply and tune benches at ss_cold and ss_hot run in CI.
+   * - 2
+     - Control NMOS conducts at ``vctrl_lo`` at ff_hot, which squeezes the ratio of top to bottom current.
+     - serious
+     - Control current taken as the difference from a matched copy at an internal reference near 0.28 V, clipped by a one-way mirror, with the floor added after it.
+     - Tune bench in CI at every corner. The CI run's figures are in the README.
+   * - 3
+     - Complementary self-biased converter has no bias point at ss and may not toggle.
+     - serious
+     - One-polarity self-biased amplifier (NMOS pair, PMOS mirror, tail gated by the mirror node) and an inverter. Recorded as an architecture change.
+     - ``operating`` bench: pair and diode branches 72.5 uA each and tail 145 uA at tt, 1.08 V; 29.0 uA each and tail 58 uA at ss_cold. The converter tail is below its Vdsat at tt by 62 mV and above it at ss_cold by 29 mV. Duty and clock benches in CI at every corner.
+   * - 4
+     - CI time from serial searches, mismatch samples and faults could pass the limits.
+     - serious
+     - Transients from the DC point, at most 30 ns with a 2 ps step, bracketed searches, DC mismatch sweeps.
+     - Per-bench CPU time from the CI run, in the README.
+   * - 5
+     - Start-up without a defined kick: the ring can rest at its metastable point and the figure is an artefact.
+     - serious
+     - A fixed differential charge of 12 aC into stage 1 in every transient, at the start or at the end of the supply ramp.
+     - Every transient bench carries it. One run without it (clock and tune at tt) still oscillated, at 1.36 GHz at ``vctrl_mid``, because the converter on stage 4 leaves the ring slightly unbalanced at its DC point, so the kick sets a defined start rather than enabling one.
+   * - 6
+     - Slewing of ``vbn`` after the supply ramp can take most of the 200 ns.
+     - serious
+     - OTA tail of 15 uA against about 1 pF on ``vbn``, and a start-up budget split into ramp, slew, settling and periods.
+     - Startup bench in CI at every corner, printing ``vbn_settle_lo_ns`` and ``vbn_settle_hi_ns`` beside ``t_start_ns``.
+   * - 7
+     - Supply shift budget left out crossing starvation, the control stage near its knee, the floor mirror and junctions.
+     - serious
+     - Sinks into ``vbp`` cascoded, reference on its own cascoded 2 um mirror, control path lengthened. Control NMOS 0.27 V above its knee at the ss_cold 1.2 GHz control (0.60 V), by the ``operating`` bench.
+     - Supply bench in CI at every corner. Before the CI run: 1.10% at tt and 6.70% at ss_cold, the latter listed in ``signoff/pending``.
+   * - 8
+     - OTA input range at ff_hot, low control: too little room for the OTA tail under VDD - Vsg.
+     - minor
+     - Long PMOS input pair in weak inversion with its wells on the common source, and a wide tail.
+     - ``operating`` bench at ff_hot, ``vctrl_lo``: OTA tail Vsd 100 mV against a Vdsat of 169 mV, replica error 4.8 mV. Open, listed as ota_headroom. Replica and stb benches in CI.
+   * - 9
+     - Signs of figures: a source current is negative, so a lone maximum passes by its sign.
+     - minor
+     - Figures printed positive, errors as absolute values, iref fed from its own supply.
+     - ``tests/test_vcobench.py`` (supply current of -1.3 mA reads 1.3 mA, spread positive whichever way frequency moves), ``tests/test_loop.py``, ``tests/test_post.py``.
+   * - 10
+     - The plan's swing at ff_hot implied a 1.40 V supply.
+     - minor
+     - Corrected in the plan.
+     - None needed.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The copy current, returned straight to ``vbp``, eats the floor at ``vctrl_lo`` with fast hot transistors and high resistors, and the ring stops.
+     - serious
+     - Already handled: the difference is taken at its own node and clipped by a one-way mirror before the floor is added.
+     - Corner ``ff_hot_rwcs`` (ff, 125 C, 1.32 V, worst-case resistors) in ``benches/crossings.toml``: the ring runs at 0.62 GHz at ``vctrl_lo`` and settles 92 ns after the supply ramp starts (tune and startup benches).
+   * - S2
+     - The frequency range is signed off on the schematic only, while the specification binds it on the extracted layout.
+     - serious
+     - Not built yet: ``vco_core`` is to be drawn, with ``signoff/vco_core.toml`` of kind analog running the tune bench on the extracted core at every corner.
+     - Listed in ``signoff/pending`` as layout.
+   * - S3
+     - A four-run secant search can end far from its target, and duty, supply or current is then judged at the wrong frequency.
+     - serious
+     - Fixed: Illinois regula falsi inside the bracket of the control range, and no figure unless the last run lies within 0.5% of the target.
+     - ``tests/test_search.py`` on the review's curve (0.5 GHz at 0.20 V, 1.77 GHz at 0.73 V, 1.85 GHz at 0.85 V), and ``tests/test_vcobench.py``.

@@ -23,10 +23,10 @@ xcopydiode copydrain copydrain vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p a
 xcopysource difference copydrain vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * ONE-WAY MIRROR
-xdifferencediode difference difference vdd vdd sg13_lv_pmos w=64u l=1u ng=16 as=14.08p ad=12.16p ps=84.88u pd=69.84u $ wide for a low Vsg, the control device needs the headroom at ss_cold; 1 um because the mirror's drain does not follow vdd
-xdifferencemirror sinkgate difference vdd vdd sg13_lv_pmos w=64u l=1u ng=16 as=14.08p ad=12.16p ps=84.88u pd=69.84u
-xsinkdiode sinkgate sinkgate vss vss sg13_lv_nmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ 4 um, as the sink below
-xcontrolsink sinkdrain sinkgate vss vss sg13_lv_nmos w=32u l=4u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ gain of two halves the current in the control branch, 4 um for output resistance
+xdifferencediode difference difference vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ wide for a low Vsg, the control device needs the headroom at ss_cold; short, because its gate settles on a clipped current at vctrl_lo
+xdifferencemirror sinkgate difference vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xsinkdiode sinkgate sinkgate vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ short, since the cascode holds the sink drain and a large gate slows start-up at vctrl_lo
+xcontrolsink sinkdrain sinkgate vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ gain of two halves the current in the control branch
 
 * FLOOR
 xfloor sinkdrain iref vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 4 uA nominal gives about 45 uA a stage at ff_hot
