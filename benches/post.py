@@ -4,6 +4,7 @@ import os
 import sys
 from pathlib import Path
 
+from figures import report
 from loop import phase_margin
 from waveform import MeasureError, frequency, read_wrdata, settle_time, swing
 
@@ -85,20 +86,7 @@ BENCHES = {"clock": clock, "tune": tune, "startup": startup, "stb": stb}
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: post.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    try:
-        figures = BENCHES[argv[1]]()
-    except NotToggling as error:
-        print(f"# {argv[1]}: no figure, the circuit did not do what is measured: {error}")
-        return 0
-    except MeasureError as error:
-        print(f"post.py {argv[1]} failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("post.py", BENCHES, argv, NotToggling, MeasureError)
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy
 
+from figures import report
 from search import SearchError, search_control
 from waveform import MeasureError, duty, frequency, mean_over_periods, read_wrdata
 
@@ -148,20 +149,7 @@ BENCHES = {"supply": supply_bench, "duty": duty_bench, "power": power_bench, "tu
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: vcobench.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    try:
-        figures = BENCHES[argv[1]]()
-    except (SearchError, MeasureError) as error:
-        print(f"# {argv[1]}: no figure, the circuit did not reach what is measured: {error}")
-        return 0
-    except (SimulationFailed, subprocess.TimeoutExpired) as error:
-        print(f"vcobench.py {argv[1]} failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("vcobench.py", BENCHES, argv, (SearchError, MeasureError), (SimulationFailed, subprocess.TimeoutExpired))
 
 
 if __name__ == "__main__":
