@@ -99,7 +99,7 @@ Crossing starvation at ss_cold
   to be set from the crossing condition of the plan.
 
 Slow-cold swing above the plan
-  ss_cold needs a swing of about 0.72 V at ``vctrl_hi`` to reach 1.74 GHz, against the plan's 0.6 V. The
+  ss_cold needs a swing of about 0.72 V at ``vctrl_hi`` to reach 1.69 GHz (CI run of commit a46aaac), against the plan's 0.6 V. The
   PMOS threshold roll-off of the kit is weak (0.52 V at 0.13 um against 0.44 V at 1 um, ss_cold), so a
   longer load buys little and adds gate capacitance.
 
@@ -114,6 +114,6 @@ Slow floor at ss_cold
   tune bench reads the last five periods for that reason.
 
 Duty cycle at ss_cold
-  The converter's duty cycle at 1.6 GHz spans 47.6% to 52.9% over the corners, with ss_cold 0.06% inside
-  the limit. The inverter's P/N ratio trims the middle of that spread, not its width, so a wider margin
+  The converter's duty cycle at 1.6 GHz spans 47.6% (ss_hot) to 52.9% (ss_cold) over the corners in the
+  CI run of commit a46aaac, with ss_cold 0.06% inside the limit. The inverter's P/N ratio trims the middle of that spread, not its width, so a wider margin
   needs the converter's corner spread reduced.

@@ -13,5 +13,5 @@ xmirrordiode mirror mirror vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p
 xmirrorout vbn mirror vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * COMPENSATION
-xcomp vbn vss cap_cmim w=20u l=20u $ dominant pole at vbn, with the tail gates about 0.8 pF
+xcomp vbn vss cap_cmim w=20u l=20u $ dominant pole at vbn, beside the five tail gates
 .ends vco_ota

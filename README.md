@@ -30,7 +30,28 @@ stage 4 into a CMOS clock.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic, with estimated wire loads, in the CI run (`bash .ci/run` on a clean
+clone) of commit a46aaac, copied as `signoff run signoff/vco.toml` printed it in its `spec/table.md`. The verdict
+of that run was `SIGNOFF OPEN`: the supply row misses at ss_cold and the model row has no bench yet, and
+both stand in `signoff/pending` with the other parts not built yet (the model, the jitter estimate, the
+drawn and extracted `vco_core`, the planted faults and the datasheet). Nothing here is from an extracted
+layout or from the model.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| CMOS clock at mid control, least swing, typical corner | at least 90 | 103.13 | % | tt | 103.13 | 103.13 | met on the schematic |
+| CMOS clock at mid control, least swing | at least 90 | 99.798 | % | ff_hot | 99.798 | 105.76 | met on the schematic |
+| frequency at the bottom of the control range | at most 0.8 | 0.65219 | GHz | ff_hot | 0.2913 | 0.65219 | met on the schematic |
+| frequency at the top of the control range | at least 1.6 | 1.6919 | GHz | ss_cold | 1.6919 | 2.8604 | met on the schematic |
+| frequency shift from 1.08 to 1.32 V at the 1.2 GHz control | at most 3 | 6.702 | % | ss_cold | 0.64071 | 6.702 | missed on the schematic |
+| frequency shift from 1.08 to 1.32 V, stretch goal | at most 1 | 6.702 | % | ss_cold | 0.64071 | 6.702 | missed on the schematic (stretch) |
+| clk_out duty cycle at 1.6 GHz | at least 47, at most 53 | 52.937 | % | ss_cold | 47.637 | 52.937 | met on the schematic |
+| replica low level against the load bias, untrimmed, under mismatch | at most 30 | 10.867 | mV | ss_hot sample 30 | 1.451 | 10.867 | met on the schematic |
+| replica loop phase margin | at least 55 | 64.305 | deg | ff_cold | 64.305 | 72.721 | met on the schematic |
+| oscillation settled after the supply ramp starts | at most 200 | 135.5 | ns | tt | 94.086 | 135.5 | met on the schematic |
+| VDD current at 1.2 GHz, without the reference and the buffer | at most 1.6 | 0.95186 | mA | tt | 0.95186 | 0.95186 | met on the schematic |
+| model against transistors, frequency over the control range | at most 3 |  | % |  |  |  | not measured |
+| period jitter at 1.2 GHz, an estimate from .noise | no limit |  | fs |  |  |  | not measured (stretch) |
 
 ## Set-up and use
 
@@ -70,7 +91,7 @@ One bench at one corner, while designing: `signoff sim signoff/vco.toml duty --c
 
 Every frequency is read at clk_out. The control is driven through 10 kOhm with 2 pF at the pin, iref
 from a 20 uA source with 1 MOhm and 0.2 pF on its own supply, and clk_out drives an `sg13g2_buf_8` on its
-own supply with 50 fF after it. Every transient starts from the DC operating point, with a fixed charge
+own supply with 50 fF after it. Every transient but start-up begins at the DC operating point, with a fixed charge
 of 12 aC into stage 1 (near the kT/C noise of a ring node), because ngspice adds no device noise.
 
 | Bench | Kind | Conditions | Figures |
@@ -89,4 +110,27 @@ of 12 aC into stage 1 (near the kT/C noise of a ring node), because ngspice adds
 A search runs both ends of the control range, then at most four runs of Illinois regula falsi inside
 the bracket. It gives no figure unless the last run lies within 0.5% of the target frequency.
 
-CPU_TIMES
+## CPU time
+
+Each run is one ngspice process on one thread. The times below are the wall-clock times of each bench's
+runs in the same CI run, summed over the five corners (from the times of each run's command and log
+files), on 8 cores that were all busy, so they stand close to CPU time. The whole `spec` check took 526 s
+of wall-clock time on 8 cores.
+
+| Bench | Runs | Seconds |
+|---|---|---|
+| startup | 5 | 1396 |
+| supply | 5 | 974 |
+| duty | 5 | 821 |
+| tune | 5 | 173 |
+| replica | 150 | 95 |
+| clock | 5 | 84 |
+| power | 1 | 77 |
+| stb | 5 | 5 |
+| all | 181 | 3624 |
+
+That is 1.0 CPU-hour against the plan's budget of 4 CPU-hours. The transient benches simulated about
+5.2 us of the whole VCO in all, so a nanosecond cost about 0.7 CPU-seconds, against the plan's estimate
+of 1 to 2. A machine with 2 cores would need about
+30 minutes for the `spec` check. The supply and duty benches take most of their time in the search,
+six runs at the most.
