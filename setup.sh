@@ -4,8 +4,13 @@ set -euo pipefail
 # PACKAGES
 export DEBIAN_FRONTEND=noninteractive
 apt-get update -qq
-apt-get install -y -qq make patch rsync >/dev/null
-python3 -m pip install -q pytest numpy
+apt-get install -y -qq make patch rsync python3 python3-pip python3-numpy python3-pytest >/dev/null
+
+# The python3 first on PATH may not be Debian's, so it gets its own packages
+if ! python3 -c 'import numpy, pytest, klayout.db' 2>/dev/null; then
+	python3 -m pip install -q pytest numpy klayout 2>/dev/null ||
+		python3 -m pip install -q --break-system-packages pytest numpy klayout
+fi
 
 # TOOLS ON THE MACHINE
 # ngspice 45 with OSDI, the IHP SG13G2 kit and signoff come with the machine, and no registry serves them.

@@ -1,6 +1,7 @@
 * SUPPLIES
-vbuffer vddbuf 0 {vdd} $ buffer current is not the IP's
-vreference vddref 0 {vdd} $ reference current returns to vss, not through vsupply
+* Each deck sets vdd_start. The start-up bench ramps these with the IP's supply, from 0 in 20 ns.
+vbuffer vddbuf 0 pwl(0 {vdd_start} 20n {vdd}) $ buffer current is not the IP's
+vreference vddref 0 pwl(0 {vdd_start} 20n {vdd}) $ reference current returns to vss, not through vsupply
 
 * CONTROL
 * An off-chip driver, 10 kOhm with 2 pF at the pin.
@@ -9,7 +10,7 @@ rcontrol vctrl_src vctrl 10k
 ccontrol vctrl 0 2p
 
 * REFERENCE CURRENT
-ireference vddref iref {iref}
+ireference vddref iref pwl(0 {iref*vdd_start/vdd} 20n {iref}) $ a reference fed from vddref ramps with it
 rreference vddref iref 1meg
 creference vddref iref 0.2p
 

@@ -2,9 +2,9 @@ VCO start-up from a supply ramp
 .include ../spice/vco.sp
 .include fixture.sp
 
-* The IP supply ramps from 0 in 20 ns. The kick comes at the end of the ramp.
-vsupply vdd 0 pwl(0 0 20n {vdd})
-.param vctrl={vctrl_lo} tkick=20n
+* Every supply ramps from 0 in 20 ns, the reference's and the buffer's too. The kick comes at the end of the ramp.
+vsupply vdd 0 pwl(0 {vdd_start} 20n {vdd})
+.param vctrl={vctrl_lo} tkick=20n vdd_start=0
 .csparam vctrl_hi={vctrl_hi}
 
 * The stop times lie off the 2 ps grid, because ngspice fails with "timestep too small" on a round-off step at a stop on the grid.

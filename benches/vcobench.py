@@ -35,16 +35,19 @@ def setting(name):
 
 def simulate(label, control, volts, step="2p"):
     """One transient of the whole VCO. Returns (time, clk_out, supply current) from the run's wrdata file."""
-    folder = Path(setting("dir"))
+    # One folder a run, since the tuning bench runs several at once
+    folder = Path(setting("dir")) / label
+    folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{label}.sp"
     deck.write_text("\n".join([
         f"vcobench {label}",
-        f".include {setting('header')}",
-        f".include {setting('netlist')}",
+        f".include {os.path.abspath(setting('header'))}",
+        f".include {os.path.abspath(setting('netlist'))}",
         f".include {ROOT}/spice/vco.sp",
         f".include {ROOT}/benches/fixture.sp",
-        "vsupply vdd 0 {vdd}",
-        f".param vdd={volts} vctrl={control} tkick=0",
+        # Only the IP's supply moves. The reference and the buffer stay on their own supplies at the corner's vdd.
+        f"vsupply vdd 0 {volts}",
+        f".param vctrl={control} tkick=0 vdd_start={{vdd}}",
         f".tran {step} {STOP} 0 {step}",
         ".control",
         "save v(clk_out) i(vsupply)",
@@ -66,11 +69,8 @@ def simulate(label, control, volts, step="2p"):
 
 
 def clock_frequency(time, clock, volts):
-    """Frequency at clk_out, or 0 where the ring did not run for enough cycles."""
-    try:
-        return frequency(time, clock, volts / 2, CYCLES)
-    except MeasureError:
-        return 0.0
+    """Frequency at clk_out. A ring that did not run for enough cycles raises MeasureError."""
+    return frequency(time, clock, volts / 2, CYCLES)
 
 
 class Runs:
@@ -106,10 +106,11 @@ def supply_bench():
     found = []
     for index, level in enumerate(numpy.linspace(float(setting("vdd_lo")), float(setting("vdd_hi")), 5)):
         time, clock, _ = simulate(f"supply{index}", result.x, level)
-        found.append(clock_frequency(time, clock, level))
+        try:
+            found.append(clock_frequency(time, clock, level))
+        except MeasureError as error:
+            raise MeasureError(f"the ring stopped at {level:.3f} V of the sweep: {error}") from error
         print(f"f_{index}_ghz = {found[-1] / 1e9:.6g}")
-    if min(found) <= 0:
-        raise MeasureError("the ring stopped at one supply of the sweep")
     return {"vctrl_v": result.x, "df_pct": 100 * (max(found) - min(found)) / 1.2e9}
 
 
@@ -138,10 +139,16 @@ def tuning_bench():
     def one(pair):
         index, control = pair
         time, clock, _ = simulate(f"tuning{index}", control, volts)
-        return clock_frequency(time, clock, volts)
+        try:
+            return clock_frequency(time, clock, volts)
+        except MeasureError:
+            return None
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(4, os.cpu_count() or 1)) as pool:
         found = list(pool.map(one, enumerate(controls)))
+    stopped = [f"{control:.3f} V" for control, value in zip(controls, found) if value is None]
+    if stopped:
+        raise MeasureError("the ring did not run at " + ", ".join(stopped))
     return {f"f_{round(control * 1000)}mv_ghz": value / 1e9 for control, value in zip(controls, found)}
 
 

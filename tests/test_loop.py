@@ -41,10 +41,19 @@ def test_single_pole_has_about_ninety_degrees():
     assert phase_margin(FREQUENCY, gain_db, phase)[0] == pytest.approx(180 - numpy.degrees(numpy.arctan(crossover / 1e4)), abs=0.05)
 
 
-def test_positive_feedback_phase_is_not_a_margin():
+@pytest.mark.parametrize("offset", [180, -180, 360])
+def test_loop_not_near_zero_phase_at_low_frequency_fails(offset):
+    # Wired as positive feedback, +180 degrees read as 231.9 degrees of margin before this check
     gain_db, phase = two_pole(FREQUENCY, 1000, 1e4, 1e7)
-    margin = phase_margin(FREQUENCY, gain_db, phase - 180)[0]
-    assert margin < 0
+    with pytest.raises(MeasureError, match="not near 0"):
+        phase_margin(FREQUENCY, gain_db, phase + offset)
+
+
+@pytest.mark.parametrize("offset", [-30, 40])
+def test_small_low_frequency_phase_is_still_read(offset):
+    gain_db, phase = two_pole(FREQUENCY, 1000, 1e4, 1e7)
+    plain = phase_margin(FREQUENCY, gain_db, phase)[0]
+    assert phase_margin(FREQUENCY, gain_db, phase + offset)[0] == pytest.approx(plain + offset, abs=1e-9)
 
 
 def test_no_gain_or_no_crossover_fails():

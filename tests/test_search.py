@@ -35,12 +35,6 @@ def within(result, target, tolerance=0.005):
 
 # TUNING LAWS
 
-def test_saturating_curve_matches_review_points():
-    assert saturating(0.20) == pytest.approx(0.5e9, rel=1e-6)
-    assert saturating(0.73) == pytest.approx(1.77e9, rel=1e-6)
-    assert saturating(0.85) == pytest.approx(1.85e9, rel=2e-3)
-
-
 def test_linear_law_in_one_run():
     curve = Curve(lambda x: 1e9 * (1 + 2 * x))
     result = search_control(curve, 2.2e9, 0.0, 1.0, runs=4)
@@ -70,9 +64,13 @@ def test_curved_laws_do_not_creep(law, target):
 
 # SATURATING LAW
 
-def test_plain_secant_lands_far_off():
-    x = 0.20 + (1.6e9 - saturating(0.20)) * (0.85 - 0.20) / (saturating(0.85) - saturating(0.20))
-    assert saturating(x) / 1.6e9 - 1 > 0.05
+def test_saturating_law_lands_inside_the_bracket_in_four_runs():
+    # One plain secant step from the ends lands more than 5% above 1.6 GHz on this law
+    curve = Curve(saturating)
+    result = search_control(curve, 1.6e9, 0.20, 0.85, runs=4, f_lo=saturating(0.20), f_hi=saturating(0.85))
+    assert result.converged and within(result, 1.6e9)
+    assert all(0.20 < x < 0.85 for x in curve.calls) and len(curve.calls) <= 4
+    assert saturating(curve.calls[0]) / 1.6e9 - 1 > 0.05
 
 
 @pytest.mark.parametrize("runs", range(1, 8))

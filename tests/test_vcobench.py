@@ -64,9 +64,29 @@ def test_duty_reads_high_time_not_low_time(corner):
     assert figures["duty_pct"] == pytest.approx(45, abs=0.3)
 
 
-def test_stopped_ring_reads_zero_frequency():
+def test_stopped_ring_is_an_error_not_zero():
     time = numpy.arange(0, 30e-9, STEP)
-    assert vcobench.clock_frequency(time, numpy.full_like(time, 0.6), 1.2) == 0.0
+    with pytest.raises(vcobench.MeasureError):
+        vcobench.clock_frequency(time, numpy.full_like(time, 0.6), 1.2)
+
+
+def test_ring_stopping_in_the_supply_sweep_gives_no_figure(corner, capsys):
+    def simulate(label, control, volts, step="2p"):
+        time, clock = square(tuning_curve(control, volts), 0.5, volts)
+        return time, (numpy.full_like(time, 0.5) if volts < 1.1 else clock), numpy.full_like(time, -1e-3)
+
+    corner.setattr(vcobench, "simulate", simulate)
+    assert vcobench.main(["vcobench.py", "supply"]) == 0
+    printed = capsys.readouterr().out
+    assert "df_pct =" not in printed and "stopped at 1.080 V" in printed
+
+
+def test_search_that_cannot_land_gives_no_figure(corner, capsys):
+    # A step in the tuning law leaves no control within 0.5% of 1.6 GHz
+    corner.setattr(vcobench, "simulate", fake(lambda control, volts: 1.0e9 if control < 0.61 else 2.0e9))
+    assert vcobench.main(["vcobench.py", "duty"]) == 0
+    printed = capsys.readouterr().out
+    assert "duty_pct =" not in printed and "no point within 0.5%" in printed
 
 
 def test_missing_setting_fails(corner):
@@ -83,11 +103,59 @@ def test_unreachable_target_gives_no_figure(corner, capsys):
     assert "idd_ma =" not in printed and "no figure" in printed
 
 
-def test_garbled_wave_fails(corner, tmp_path):
-    (tmp_path / "run1.dat").write_text("0 1.2 0 -1e-3\n1e-12 x 1e-12 -1e-3\n")
-    corner.setattr(vcobench.subprocess, "run", lambda *args, **keywords: type("Done", (), {"returncode": 0, "stdout": "", "stderr": ""})())
+def ngspice(returncode=0, stdout="", data=None):
+    """Stands in for subprocess.run, leaving data as the run's wrdata file."""
+    def run(command, cwd, **keywords):
+        if data is not None:
+            (Path(cwd) / command[-1].replace(".sp", ".dat")).write_text(data)
+        return type("Done", (), {"returncode": returncode, "stdout": stdout, "stderr": ""})()
+
+    return run
+
+
+GOOD = "0 1.2 0 -1e-3\n1e-12 1.2 1e-12 -1e-3\n"
+
+
+def test_garbled_wave_fails(corner):
+    corner.setattr(vcobench.subprocess, "run", ngspice(data="0 1.2 0 -1e-3\n1e-12 x 1e-12 -1e-3\n"))
     with pytest.raises(vcobench.SimulationFailed):
         vcobench.simulate("run1", 0.5, 1.2)
+
+
+@pytest.mark.parametrize("returncode, stdout", [(1, ""), (0, "doAnalyses: TRAN:  Timestep too small"), (0, "Error: no such vector clk_out")])
+def test_failed_ngspice_run_fails(corner, returncode, stdout):
+    corner.setattr(vcobench.subprocess, "run", ngspice(returncode, stdout, GOOD))
+    with pytest.raises(vcobench.SimulationFailed):
+        vcobench.simulate("run1", 0.5, 1.2)
+
+
+def test_failed_ngspice_run_fails_the_bench(corner):
+    corner.setattr(vcobench.subprocess, "run", ngspice(1, "", GOOD))
+    assert vcobench.main(["vcobench.py", "power"]) == 1
+
+
+def test_each_run_has_its_own_folder_and_moves_only_the_ip_supply(corner, tmp_path):
+    corner.setenv("SIGNOFF_HEADER", "header.spice")
+    corner.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    corner.setattr(vcobench.subprocess, "run", ngspice(data=GOOD))
+    vcobench.simulate("supply0", 0.5, 1.08)
+    vcobench.simulate("supply1", 0.5, 1.32)
+    first = (tmp_path / "supply0" / "supply0.sp").read_text()
+    assert "vsupply vdd 0 1.08" in first and "vsupply vdd 0 1.32" in (tmp_path / "supply1" / "supply1.sp").read_text()
+    assert ".param vdd=" not in first and "vdd_start={vdd}" in first
+
+
+def test_stopped_ring_in_the_tuning_table_gives_no_figure(corner, capsys):
+    def simulate(label, control, volts, step="2p"):
+        time = numpy.arange(0, 30e-9, STEP)
+        if control < 0.3:
+            return time, numpy.full_like(time, 0.6), numpy.full_like(time, -1e-3)
+        return fake(tuning_curve)(label, control, volts, step)
+
+    corner.setattr(vcobench, "simulate", simulate)
+    assert vcobench.main(["vcobench.py", "tuning"]) == 0
+    printed = capsys.readouterr().out
+    assert "_ghz =" not in printed and "did not run at 0.200 V, 0.250 V" in printed
 
 
 def test_tuning_names_each_frequency_by_its_control(corner):
