@@ -4,7 +4,7 @@ VCO operating point at the top of the control range
 
 * The balanced DC point is the crossing state of every stage, which the replica never sees.
 vsupply vdd 0 {vdd}
-.param vctrl={vctrl_hi} tkick=0 vdd_start={vdd}
+.param vctrl={vctrl_hi} tkick=0 vdd_start={vdd} t_ramp=1
 
 .control
 op

@@ -3,7 +3,7 @@ VCO replica low level against the load bias
 .include fixture.sp
 
 vsupply vdd 0 {vdd}
-.param vctrl={vctrl_lo} tkick=0 vdd_start={vdd}
+.param vctrl={vctrl_lo} tkick=0 vdd_start={vdd} t_ramp=1
 .csparam vctrl_lo={vctrl_lo}
 .csparam vctrl_hi={vctrl_hi}
 

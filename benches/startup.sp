@@ -3,8 +3,8 @@ VCO start-up from a supply ramp
 .include fixture.sp
 
 * Every supply ramps from 0 in 20 ns, the reference's and the buffer's too. The kick comes at the end of the ramp.
-vsupply vdd 0 pwl(0 {vdd_start} 20n {vdd})
-.param vctrl={vctrl_lo} tkick=20n vdd_start=0
+vsupply vdd 0 pwl(0 {vdd_start} {t_ramp} {vdd})
+.param vctrl={vctrl_lo} tkick=20n vdd_start=0 t_ramp=20n
 .csparam vctrl_hi={vctrl_hi}
 
 * The stop times lie off the 2 ps grid, because ngspice fails with "timestep too small" on a round-off step at a stop on the grid.

@@ -47,7 +47,7 @@ def simulate(label, control, volts, step="2p"):
         f".include {ROOT}/benches/fixture.sp",
         # Only the IP's supply moves. The reference and the buffer stay on their own supplies at the corner's vdd.
         f"vsupply vdd 0 {volts}",
-        f".param vctrl={control} tkick=0 vdd_start={{vdd}}",
+        f".param vctrl={control} tkick=0 vdd_start={{vdd}} t_ramp=1",
         f".tran {step} {STOP} 0 {step}",
         ".control",
         "save v(clk_out) i(vsupply)",

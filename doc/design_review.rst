@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading and hand calculation, and a second set of
-cases was raised later against the plan and the specification. Each case below is a failing case that
-was shown by a concrete step through the plan, with the fix now in the design and the run or test that
-covers it. No limit was eased. Figures are from the schematic (``signoff sim`` runs of this project,
-named in the last column) unless a row says otherwise.
+The architecture was reviewed before any design work, by reading and hand calculation, and a second set
+of cases was raised later against the architecture and the specification. Each case below is a failing
+case that was shown by a concrete step through the design, with the fix now in the circuit and the run or
+test that covers it. No limit was eased. Figures are from the schematic (``signoff sim`` runs of this
+project, named in the last column) unless a row says otherwise.
 
 First review
 ------------
@@ -43,7 +43,7 @@ First review
      - Start-up without a defined kick: the ring can rest at its metastable point and the figure is an artefact.
      - serious
      - A fixed differential charge of 12 aC into stage 1 in every transient, at the start or at the end of the supply ramp.
-     - Every transient bench carries it. One run without it (clock and tune at tt) still oscillated, at 1.36 GHz at ``vctrl_mid``, because the converter on stage 4 leaves the ring slightly unbalanced at its DC point, so the kick sets a defined start rather than enabling one.
+     - Every transient bench carries it. One run without it (clock and tune at tt) still oscillated, at 1.36 GHz at ``vctrl_mid``, although ph3p equals ph3n at the DC point. That start came from the numerical error of the transient, which no bench should rest on, so the kick stays.
    * - 6
      - Slewing of ``vbn`` after the supply ramp can take most of the 200 ns.
      - serious
@@ -65,10 +65,10 @@ First review
      - Figures printed positive, errors as absolute values, iref fed from its own supply.
      - ``tests/test_vcobench.py`` (supply current of -1.3 mA reads 1.3 mA, spread positive whichever way frequency moves), ``tests/test_loop.py``, ``tests/test_post.py``.
    * - 10
-     - The plan's swing at ff_hot implied a 1.40 V supply.
+     - The first estimate of the swing at ff_hot, 0.45 V with ``vbp`` at 0.95 V, implied a 1.40 V supply.
      - minor
-     - Corrected in the plan.
-     - None needed.
+     - None in the circuit. The swing at ff_hot and ``vctrl_lo`` is VDD less ``vbp``, 0.34 V at 1.32 V.
+     - ``operating`` bench at ff_hot (the operating point table of the design notes).
 
 Second review
 -------------

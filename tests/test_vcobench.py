@@ -142,7 +142,7 @@ def test_each_run_has_its_own_folder_and_moves_only_the_ip_supply(corner, tmp_pa
     vcobench.simulate("supply1", 0.5, 1.32)
     first = (tmp_path / "supply0" / "supply0.sp").read_text()
     assert "vsupply vdd 0 1.08" in first and "vsupply vdd 0 1.32" in (tmp_path / "supply1" / "supply1.sp").read_text()
-    assert ".param vdd=" not in first and "vdd_start={vdd}" in first
+    assert ".param vdd=" not in first and "vdd_start={vdd} t_ramp=1" in first
 
 
 def test_stopped_ring_in_the_tuning_table_gives_no_figure(corner, capsys):
