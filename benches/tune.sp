@@ -1,9 +1,10 @@
 VCO frequency at both ends of the control range
 .include ../spice/vco.sp
 .include fixture.sp
+.include balanced.sp
 
 vsupply vdd 0 {vdd}
-.param vctrl={vctrl_lo} tkick=0 vdd_start={vdd} t_ramp=1
+.param vctrl={vctrl_lo} tkick=0 vdd_start={vdd} t_ramp=1 ring_start={0.7*vdd}
 .csparam vctrl_hi={vctrl_hi}
 
 * The stop times lie off the 2 ps grid, because ngspice fails with "timestep too small" on a round-off step at a stop on the grid.
