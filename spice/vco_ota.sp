@@ -14,4 +14,8 @@ xmirrorout vbn mirror vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4
 
 * COMPENSATION
 xcomp vbn vss cap_cmim w=20u l=20u $ dominant pole at vbn, beside the five tail gates
+
+* WIRE LOADS
+xwcommon common vss cparasitic c=3f
+xwmirror mirror vss cparasitic c=2f
 .ends vco_ota
