@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all tuning test check signoff crossings lock clean
+.PHONY: all tuning test layout check signoff crossings lock clean
 
 all: tuning
 
@@ -11,6 +11,16 @@ tuning:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# Drawn core, written to build/gds by Magic run in its own folder
+layout: build/gds/vco_core.gds
+
+build/gds/vco_core.gds: layout/vco_core.tcl
+	mkdir -p build/magic build/gds
+	cd build/magic && VCO_GDS=../gds/vco_core.gds magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/vco_core.tcl > magic.log 2>&1
+	test -s $@
 
 signoff:
 	@echo "== signoff/pending"; cat signoff/pending

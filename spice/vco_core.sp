@@ -10,27 +10,4 @@ xstage4 vdd vss ph2p ph2n ph3p ph3n vbp vbn vco_delay
 * Input held fully switched, so rep is the low level that every stage reaches.
 xreplica vdd vss vdd vbp rephigh rep vbp vbn vco_delay
 
-* CONVERTER INPUT COPIES
-* Stage 4 drives vco_d2s. These copy its input pair on stages 1 to 3 so that every stage sees the same load.
-xcopy0p vss ph0p vss vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcopy0n vss ph0n vss vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcopy1p vss ph1p vss vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcopy1n vss ph1n vss vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcopy2p vss ph2p vss vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcopy2n vss ph2n vss vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* WIRE LOADS
-* Estimates for a row of five cells about 60 um long, at 0.12 fF/um on Metal2.
-xw0p ph0p vss cparasitic c=3f
-xw0n ph0n vss cparasitic c=3f
-xw1p ph1p vss cparasitic c=3f
-xw1n ph1n vss cparasitic c=3f
-xw2p ph2p vss cparasitic c=3f
-xw2n ph2n vss cparasitic c=3f
-xw3p ph3p vss cparasitic c=5f $ longer run back to stage 1 and out to the converter
-xw3n ph3n vss cparasitic c=5f
-xwvbp vbp vss cparasitic c=8f $ spine along the row
-xwvbn vbn vss cparasitic c=8f
-xwrep rep vss cparasitic c=2f
-xwrephigh rephigh vss cparasitic c=1f
 .ends vco_core
