@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all tuning test layout check signoff crossings lock clean
+.PHONY: all tuning test layout rules picture check signoff crossings lock clean
 
 all: tuning
 
@@ -22,14 +22,22 @@ build/gds/vco_core.gds: layout/vco_core.tcl
 	cd build/magic && VCO_GDS=../gds/vco_core.gds magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/vco_core.tcl > magic.log 2>&1
 	test -s $@
 
-signoff:
+# Picture of the drawn core for the design notes
+picture: layout
+	klayout -zz -r doc/layout_picture.py -rd gds=build/gds/vco_core.gds -rd png=doc/vco_core_layout.png
+
+# Own check of LU.b and the wide-metal spacing rules on the built GDS
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/vco_core.gds --cell vco_core
+
+signoff: layout
 	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
-check: test signoff
+check: test rules signoff
 
 # Crossings of the corners, outside CI, one bench at a time
 CROSSING_BENCH ?= startup

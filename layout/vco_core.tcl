@@ -8,6 +8,7 @@ set pair_l 0.2
 set load_w 2.0          ;# per finger
 set load_l 0.13
 set load_nf 4           ;# fingers a device
+set contact_cover 40    ;# % of pair and load fingers under contacts, to cut stripe-to-stripe capacitance
 
 # FLOORPLAN
 set gds_out [expr {[info exists env(VCO_GDS)] ? $env(VCO_GDS) : "vco_core.gds"}]
@@ -67,14 +68,19 @@ proc place {def x y} {
     getcell $def child 0 0 parent [um $x] [um $y]
 }
 
-# Metal1 stripe of a source or drain gets a Via1 column and a Metal2 run to y_end
-proc strap {x y_center w y_end} {
-    set half [expr {$w / 2.0 - 0.2}]
-    rect via1 [expr {$x - 0.1}] [expr {$y_center - $half}] [expr {$x + 0.1}] [expr {$y_center + $half}]
+# Metal1 stripe of a source or drain gets Via1 at the end facing y_end and a Metal2 run to y_end.
+# The via stays short so that neighbouring Metal2 straps of other nets do not run side by side.
+proc strap {x y_center w y_end {cover 100}} {
+    set half [expr {($w - 0.14) * $cover / 200.0 - 0.05}]
+    set via_length [expr {min(0.5, $half)}]
     if {$y_end > $y_center} {
-        rect m2 [expr {$x - 0.1}] [expr {$y_center - $half - 0.06}] [expr {$x + 0.1}] $y_end
+        set y1 [expr {$y_center + $half - $via_length}]
+        rect via1 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] [expr {$y_center + $half}]
+        rect m2 [expr {$x - 0.1}] [expr {$y1 - 0.06}] [expr {$x + 0.1}] $y_end
     } else {
-        rect m2 [expr {$x - 0.1}] $y_end [expr {$x + 0.1}] [expr {$y_center + $half + 0.06}]
+        set y2 [expr {$y_center - $half + $via_length}]
+        rect via1 [expr {$x - 0.1}] [expr {$y_center - $half}] [expr {$x + 0.1}] $y2
+        rect m2 [expr {$x - 0.1}] $y_end [expr {$x + 0.1}] [expr {$y2 + 0.06}]
     }
 }
 
@@ -118,10 +124,10 @@ proc gate_bar {y w side} {
 # DEVICE CELLS
 load scratch_devices
 set tail_cell [device sg13_lv_nmos w $tail_w l $tail_l nf $tail_nf conn_gates 1]
-set pair_top_cell [device sg13_lv_nmos w $pair_w l $pair_l nf 1 topc 1 botc 0]
-set pair_bottom_cell [device sg13_lv_nmos w $pair_w l $pair_l nf 1 topc 0 botc 1]
-set diode_cell [device sg13_lv_pmos w $load_w l $load_l nf 1 topc 1 botc 0]
-set bias_cell [device sg13_lv_pmos w $load_w l $load_l nf 1 topc 0 botc 1]
+set pair_top_cell [device sg13_lv_nmos w $pair_w l $pair_l nf 1 topc 1 botc 0 diffcov $contact_cover]
+set pair_bottom_cell [device sg13_lv_nmos w $pair_w l $pair_l nf 1 topc 0 botc 1 diffcov $contact_cover]
+set diode_cell [device sg13_lv_pmos w $load_w l $load_l nf 1 topc 1 botc 0 diffcov $contact_cover]
+set bias_cell [device sg13_lv_pmos w $load_w l $load_l nf 1 topc 0 botc 1 diffcov $contact_cover]
 set tail_dummy_cell [device sg13_lv_nmos w $tail_w l $tail_l nf 2 conn_gates 1]
 set pair_dummy_cell [device sg13_lv_nmos w $pair_w l $pair_l nf 2 conn_gates 1]
 set load_dummy_cell [device sg13_lv_pmos w $load_w l $load_l nf 2 conn_gates 1]
@@ -169,11 +175,11 @@ foreach {x cell} [list [expr {-1.5 * $pair_pitch}] $pair_top_cell [expr {-0.5 * 
 }
 set s0 [expr {-2 * $pair_pitch}]
 set s4 [expr {2 * $pair_pitch}]
-strap $s0 $pair_y $pair_w [expr {$out_y + 0.15}]
-strap [expr {-$pair_pitch}] $pair_y $pair_w [expr {$pair_tail_y - 0.15}]
-strap 0 $pair_y $pair_w [expr {$out_y + 0.15}]
-strap $pair_pitch $pair_y $pair_w [expr {$pair_tail_y - 0.15}]
-strap $s4 $pair_y $pair_w [expr {$pair_bridge_y + 0.15}]
+strap $s0 $pair_y $pair_w [expr {$out_y + 0.15}] $contact_cover
+strap [expr {-$pair_pitch}] $pair_y $pair_w [expr {$pair_tail_y - 0.15}] $contact_cover
+strap 0 $pair_y $pair_w [expr {$out_y + 0.15}] $contact_cover
+strap $pair_pitch $pair_y $pair_w [expr {$pair_tail_y - 0.15}] $contact_cover
+strap $s4 $pair_y $pair_w [expr {$pair_bridge_y + 0.15}] $contact_cover
 hline m2 $pair_tail_y [expr {-$pair_pitch}] $pair_pitch 0.15
 via 2 0 $pair_tail_y
 via 2 $s0 $pair_bridge_y
@@ -207,7 +213,7 @@ for {set i 0} {$i < $load_fingers} {incr i} {
 }
 for {set k 0} {$k <= $load_fingers} {incr k} {
     set x [expr {($k - $side_fingers) * $load_pitch}]
-    strap $x $load_y $load_w [expr {$k % 2 == 0 ? $vdd_y : $out_y - 0.15}]
+    strap $x $load_y $load_w [expr {$k % 2 == 0 ? $vdd_y : $out_y - 0.15}] $contact_cover
 }
 set out_edge [expr {$diode_x + 0.15}]
 rect m2 -$out_edge [expr {$out_y - 0.15}] [expr {-$load_pitch + 0.1}] [expr {$out_y + 0.15}]
@@ -264,14 +270,15 @@ lassign $stage_x replica stage1 stage2 stage3 stage4
 # The well runs past both row ends to enclose the well tie (NW.e)
 rect nwell -0.5 $nwell_bottom [expr {$row_end + 0.5}] $cell_top
 
-# Tracks above the row: vbp, the stage-to-stage pair, and the return pair
-proc track {i} { global cell_top; return [expr {$cell_top + 0.6 + 0.8 * $i}] }
+# Metal4 tracks: vbp over the loads, the stage-to-stage pair above the input pair, the return pair below it
+set inp_y [expr {$pair_y + $pair_w / 2.0 + 0.22}]
+set inn_y [expr {$pair_y - $pair_w / 2.0 - 0.22}]
+set track_y [list [expr {$vbp_pad_y + 0.6}] [expr {$out_y - 0.4}] [expr {$out_y - 1.2}] [expr {$inn_y - 0.8}] [expr {$inn_y - 1.6}]]
+proc track {i} { global track_y; return [lindex $track_y $i] }
 proc riser {x y_from track_index} {
     vline m3 $x $y_from [track $track_index]
     via 3 $x [track $track_index]
 }
-set inp_y [expr {$pair_y + $pair_w / 2.0 + 0.22}]
-set inn_y [expr {$pair_y - $pair_w / 2.0 - 0.22}]
 
 hline m4 [track 0] 0 $row_end
 foreach x $stage_x { riser $x $vbp_pad_y 0 }
