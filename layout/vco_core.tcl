@@ -167,6 +167,10 @@ for {set b 1} {$b < $tail_rows} {incr b 2} {
 }
 vline m3 0 [bar_y 1] $pair_tail_y
 
+# The substrate ties alone would join the vss bars, and LVS wants them joined in metal
+vline m3 [expr {-$vbn_x}] [bar_y 0] [bar_y $tail_rows]
+for {set b 0} {$b <= $tail_rows} {incr b 2} { via 2 [expr {-$vbn_x}] [bar_y $b] }
+
 # Pair, common centroid A B B A with the tail on the shared sources
 foreach {x cell} [list [expr {-1.5 * $pair_pitch}] $pair_top_cell [expr {-0.5 * $pair_pitch}] $pair_bottom_cell \
                       [expr {0.5 * $pair_pitch}] $pair_bottom_cell [expr {1.5 * $pair_pitch}] $pair_top_cell] {
