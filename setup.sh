@@ -8,9 +8,9 @@ apt-get install -y -qq make patch rsync >/dev/null
 python3 -m pip install -q pytest numpy
 
 # TOOLS ON THE MACHINE
-# ngspice 45 with OSDI, the IHP SG13G2 kit and signoff come with the machine, and no registry serves them.
+# ngspice 45 with OSDI, Magic, KLayout, the IHP SG13G2 kit and signoff come with the machine, and no registry serves them.
 missing=0
-for tool in ngspice signoff; do
+for tool in ngspice magic klayout signoff; do
 	command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; missing=1; }
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "missing kit: ${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" >&2; missing=1; }

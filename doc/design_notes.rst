@@ -117,3 +117,168 @@ Duty cycle at ss_cold
   The converter's duty cycle at 1.6 GHz spans 47.6% (ss_hot) to 52.9% (ss_cold) over the corners in the
   CI run of commit a46aaac, with ss_cold 0.06% inside the limit. The inverter's P/N ratio trims the middle of that spread, not its width, so a wider margin
   needs the converter's corner spread reduced.
+
+Drawn core
+----------
+
+``vco_core`` is drawn by ``layout/vco_core.tcl`` from the kit's Magic generators, with every device
+placed and every wire drawn by hand in the script. The row holds, from left to right, a dummy column,
+the replica, stages 1 to 4 and a second dummy column, at a stage pitch of 10 um. Each stage is one
+``vco_delay`` cell. From the bottom it contains four tail rows of eight 2/0.5 um fingers, the input pair,
+the output bars, and the loads in one NWell under the well tie. A substrate tie with its own Metal1 rail
+lies under the first, third and fifth tail bar, so every N+ area is within about 4 um of a tie.
+
+.. image:: vco_core_layout.png
+   :width: 100%
+
+``make picture`` draws the image from the built GDS with ``doc/layout_picture.py``.
+
+Matching
+~~~~~~~~
+
+- Each pair is four single-finger 1.5/0.2 um cells in the order A B B A, so both devices share one
+  centroid at the stage centre and the tail reaches them through the two shared sources.
+- Each side of the loads has eight 2/0.13 um fingers in which diode and biased fingers alternate, so
+  every drain stripe is shared by a diode finger and a biased finger. The right side mirrors the left
+  side about the stage centre.
+- The replica sits in the row beside stage 1, and a column of shorted tail, pair and load devices ends
+  the row on both sides, so the outer stages see neighbours on both sides.
+- Stage to stage, each phase runs on one of two Metal4 tracks between the input pair and the loads.
+  The output riser sits 0.6 um outside the input riser on both sides of a stage, so the p and n wires
+  of a phase have equal lengths.
+- The return pair from stage 4 runs back on two tracks below the input pairs and changes tracks once,
+  between stages 2 and 3. That twist is the ring's inversion, and it gives each wire half of its run on
+  each track.
+
+One asymmetry remains. The A devices of a pair drain into the two outer stripes, so ``outn`` carries
+1.02 um2 of pair drain against 0.57 um2 on ``outp``.
+
+Extraction
+~~~~~~~~~~
+
+The sizes are parameters at the top of the script. ``make layout`` writes ``build/gds/vco_core.gds``, and
+``signoff/vco_core.toml`` holds the tuning rows on the extracted core with the other blocks as
+schematics. ``signoff/vco.toml`` gives ``vco_core`` its layout, so every bench of the whole VCO
+simulates the extracted core. The schematic ``spice/vco_core.sp`` lost its estimated wire loads when
+the core was drawn, because LVS compares the layout against it.
+
+.. list-table:: Tune bench at ss_cold
+   :header-rows: 1
+
+   * - Netlist of ``vco_core``
+     - ``f_lo_ghz``
+     - ``f_hi_ghz``
+     - Run
+   * - Schematic with the estimated wire loads
+     - 0.3543
+     - 2.0364
+     - commit 23f3be6 with the converter copies removed and 64/0.5 um tails
+   * - Schematic without wire loads
+     - 0.4087
+     - 2.3742
+     - commit 2768e44, ``--schematic``
+   * - Extracted
+     - 0.2982
+     - 1.7848
+     - commit 2768e44
+
+The extraction loss at the top of the range at ss_cold is therefore 12.4% against the schematic with
+its estimated wire loads and 24.8% against the bare schematic. Magic gives 6.7 to 7.7 fF of wiring on
+each ring node, 10.3 fF on ``ph3p`` and ``ph3n``, which also run back to stage 1, against the 3 fF that
+the schematic assumed. The replica's ``outp``, which leaves its stage by no track, carries 4.7 fF
+(2.8 fF of it to vdd), so about two thirds of a ring node's wiring lies inside its stage.
+
+``signoff run signoff/vco_core.toml`` of commit ce46cba signed the core off (SIGNOFF PASS) with zero
+DRC errors, an LVS match, the planted untwisted return caught by LVS, and the rows below, all on the
+extracted core.
+
+.. list-table:: Tune bench, extracted core, commit ce46cba
+   :header-rows: 1
+
+   * - Corner
+     - ``f_lo_ghz`` (at most 0.8)
+     - ``f_hi_ghz`` (at least 1.6)
+   * - tt
+     - 0.4088
+     - 2.4392
+   * - ss_cold
+     - 0.2981
+     - 1.7836
+   * - ss_hot
+     - 0.4201
+     - 1.9174
+   * - ff_cold
+     - 0.4246
+     - 2.9696
+   * - ff_hot
+     - 0.6978
+     - 2.9737
+
+The same run gives an area of 1341.2 um2 (``vco_core.area_um2``, the row is 57.0 by 23.5 um) and
+202.4 fF of wiring capacitance in all (``vco_core.wiring_fF``), of which 102 fF lies on ``vbn`` and
+17 fF on ``vbp``.
+
+Own rule check
+~~~~~~~~~~~~~~
+
+``layout/rules.py`` measures two of the kit's rules on the built GDS, and ``make check`` runs it through
+``make rules``, which fails on any violation or on a GDS that is missing or cannot be read. Layer numbers
+are read from the kit's layer table (``sg13g2.lyp``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Layers
+     - Condition
+     - Least space
+   * - LU.b
+     - Activ, pSD, NWell, Cont
+     - every part of an N+ area (Activ outside pSD and NWell) within 20 um of a contacted substrate tie
+       (Activ in pSD, outside NWell)
+     -
+   * - M1.e
+     - Metal1
+     - beside a line wider than 0.3 um, parallel run above 1 um
+     - 0.22 um
+   * - M1.f, M2.f to M5.f
+     - Metal1 to Metal5
+     - beside a line wider than 10 um, parallel run above 10 um
+     - 0.6 um
+   * - M2.e to M5.e
+     - Metal2 to Metal5
+     - beside a line wider than 0.39 um, parallel run above 1 um
+     - 0.24 um
+   * - TM2.bR
+     - TopMetal2
+     - beside a line wider than 5 um, parallel run above 50 um
+     - 5 um
+
+The reach of a tie is its Minkowski sum with a 64-gon inscribed in the 20 um circle, so the check can
+only err on the strict side, by at most 0.03 um. A line counts as wide where it survives shrinking and
+regrowing by half the width limit.
+
+Layout failures
+~~~~~~~~~~~~~~~
+
+Ring wiring three times the estimate
+  The first whole core, before commit 4227359, ran its ring tracks above the loads and put a Via1 column
+  along every source and drain stripe. Its risers were 6 to 10 um long, and Metal2 straps of opposite
+  nets ran side by side over every finger. Magic gave 14 fF on each ring node, and the tune bench at
+  ss_cold read 1.4967 GHz against 2.0364 GHz on the schematic with its wire loads, a loss of 26.5%. The
+  stage-to-stage tracks were moved between the input pair and the loads and the return pair below the
+  input pairs, each strap's via was moved to the end of its stripe that faces the strap's destination,
+  and the pair and load fingers were given 40% contact cover. The ring nodes fell to about 7 fF and the
+  loss to 12.4% (commit 2768e44).
+
+Minimum areas and the well tie at the row ends
+  The first DRC run of the same core found Via1 and Via2 landings of 0.09 um2 on Metal2 (M2.d), the
+  unused Via2 landing of the replica's ``outp`` on Metal3 (M3.d), and the well tie ending at the edge of
+  the NWell at both row ends (NW.e). The Metal2 landings were widened to 0.15 um2, the replica landing
+  got a short Metal3 stub, and the NWell now runs 0.5 um past both ends.
+
+Substrate-tie rails joined only through the substrate
+  The rails under the third and fifth tail bars reached the ``vss`` pin only through their ties and the
+  substrate. Magic's extraction matched the schematic, but signoff's LVS refuses a net that is joined
+  only through a well or the substrate (commit 2768e44). A Metal3 line with Via2 at each rail now joins
+  them in every stage.

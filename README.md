@@ -72,6 +72,9 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make test` | the tests of the measurement and search code |
+| `make layout` | the drawn `vco_core`, built by Magic into `build/gds/vco_core.gds` |
+| `make rules` | the project's own check of LU.b and the wide-metal spacing rules on that GDS (part of `make check`) |
+| `make picture` | `doc/vco_core_layout.png` from that GDS |
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
 | `make crossings CROSSING_BENCH=tune CROSSING_CORNER=ff_hot_rwcs` | one bench at a corner crossing of `benches/crossings.toml`, outside CI |
 
@@ -83,7 +86,8 @@ One bench at one corner, while designing: `signoff sim signoff/vco.toml duty --c
 |---|---|
 | `spice/` | one hand-written subcircuit a file: `vco_delay`, `vco_core`, `vco_bias`, `vco_ota`, `vco_d2s`, and the top `vco` |
 | `benches/` | ngspice decks, the command benches (`vcobench.py`), and the measurement code they use |
-| `signoff/` | `vco.toml`, the locked `vco.limits.toml`, and `pending` |
+| `layout/` | `vco_core.tcl`, the Magic script that draws the core, and `rules.py`, the own rule check |
+| `signoff/` | `vco.toml` and `vco_core.toml`, their locked limits, and `pending` |
 | `tests/` | tests of the measurement and search code, with their inputs in `tests/cases/` |
 | `doc/` | design notes and the design review table |
 
