@@ -1,5 +1,3 @@
-"""Own check of two SG13G2 rules on a GDS: latch-up LU.b and the wide-metal spacing rules."""
-
 import argparse
 import math
 import os
@@ -14,7 +12,7 @@ LAYER_NAMES = ["Activ", "pSD", "NWell", "Cont", "Metal1", "Metal2", "Metal3", "M
 LATCHUP_DISTANCE = 20.0  # um, LU.b
 CIRCLE_POINTS = 64
 
-# (rule, layer, least width that counts as wide is exceeded, parallel run exceeded, least space)
+# rule, layer, width and parallel run that must both be exceeded, least space beside the wide line
 SPACING_RULES = [
     ("M1.e", "Metal1", 0.3, 1.0, 0.22),
     ("M1.f", "Metal1", 10.0, 10.0, 0.6),

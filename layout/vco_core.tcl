@@ -2,7 +2,7 @@
 set tail_w 2.0          ;# per finger
 set tail_l 0.5
 set tail_nf 8           ;# fingers a row
-set tail_rows 4
+set tail_rows 4         ;# even, so that a substrate tie lies under the pair
 set pair_w 1.5          ;# per finger, two fingers a device
 set pair_l 0.2
 set load_w 2.0          ;# per finger
@@ -113,7 +113,7 @@ set cell_top [expr {$vdd_y + 0.6}]
 set nwell_bottom [expr {$load_y - $load_w / 2.0 - 0.31}]
 set vbp_pad_y [expr {$load_y - $load_w / 2.0 - 0.28}]
 
-# Gate bar of a device row, top or bottom: bar_edge gives y of its inner and outer edges
+# Lower and upper edge of the gate bar above or below a device row
 proc gate_bar {y w side} {
     if {$side eq "top"} {
         return [list [expr {$y + $w / 2.0 + 0.12}] [expr {$y + $w / 2.0 + 0.32}]]
