@@ -19,6 +19,7 @@ layout: build/gds/vco_core.gds
 
 build/gds/vco_core.gds: layout/vco_core.tcl
 	mkdir -p build/magic build/gds
+	rm -f $@
 	cd build/magic && VCO_GDS=../gds/vco_core.gds magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/vco_core.tcl > magic.log 2>&1
 	test -s $@
 

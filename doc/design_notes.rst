@@ -189,8 +189,9 @@ the schematic assumed. The replica's ``outp``, which leaves its stage by no trac
 (2.8 fF of it to vdd), so about two thirds of a ring node's wiring lies inside its stage.
 
 ``signoff run signoff/vco_core.toml`` of commit ce46cba signed the core off (SIGNOFF PASS) with zero
-DRC errors, an LVS match, the planted untwisted return caught by LVS, and the rows below, all on the
-extracted core.
+DRC errors, an LVS match and the rows below, all on the extracted core. Its planted fault
+(``tests/faults/untwisted_return.patch``) draws the return pair straight to stage 1, without the twist,
+which leaves the ring without its inversion, and LVS catches it.
 
 .. list-table:: Tune bench, extracted core, commit ce46cba
    :header-rows: 1

@@ -18,8 +18,6 @@ set inp_x 3.0           ;# Metal3 risers, relative to the stage centre
 set inn_x -3.6
 set outp_x 3.6
 set outn_x -3.0
-set vbn_x -4.4
-set diode_x 4.6
 
 # HELPERS
 proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
@@ -99,6 +97,11 @@ set tail_pitch [expr {$tail_l + 0.38}]
 set pair_pitch [expr {$pair_l + 0.38}]
 set load_pitch [expr {$load_l + 0.38}]
 set contact_shift 0.095   ;# diffusion centre of a cell with gate contacts on one side only
+set vbn_x [expr {-($tail_nf / 2.0 + 1) * $tail_pitch}]
+set diode_x [expr {2 * $load_nf * $load_pitch + 0.52}]
+if {$diode_x + 0.3 > $pitch / 2.0 || -$vbn_x + 0.4 > $pitch / 2.0} {
+    error "the tail or load rows no longer fit the stage pitch of $pitch um"
+}
 
 proc bar_y {b} { global tail_w; return [expr {$b * ($tail_w + 1.6)}] }
 proc row_y {r} { global tail_w; return [expr {[bar_y $r] + $tail_w / 2.0 + 0.8}] }
