@@ -160,7 +160,9 @@ The sizes are parameters at the top of the script. ``make layout`` writes ``buil
 ``signoff/vco_core.toml`` holds the tuning rows on the extracted core with the other blocks as
 schematics. ``signoff/vco.toml`` gives ``vco_core`` its layout, so every bench of the whole VCO
 simulates the extracted core. The schematic ``spice/vco_core.sp`` lost its estimated wire loads when
-the core was drawn, because LVS compares the layout against it.
+the core was drawn, because LVS compares the layout against it. The ``operating`` bench reads device
+values inside ``vco_core`` by instance name, which the extracted netlist does not keep, so it must run
+with ``--schematic``.
 
 .. list-table:: Tune bench at ss_cold
    :header-rows: 1
