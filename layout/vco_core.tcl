@@ -111,7 +111,7 @@ set pair_tail_y [expr {$pair_y - $pair_w / 2.0 - 0.4}]
 set pair_bridge_y [expr {$pair_y + $pair_w / 2.0 + 0.7}]
 set out_y [expr {$pair_y + $pair_w / 2.0 + 1.45}]
 set load_y [expr {$out_y + $load_w / 2.0 + 1.1}]
-set vdd_y [expr {$load_y + $load_w / 2.0 + 0.8}]
+set vdd_y [expr {$load_y + $load_w / 2.0 + 1.1}]    ;# rail kept 0.6 um from the diode gate bars
 set cell_top [expr {$vdd_y + 0.6}]
 set nwell_bottom [expr {$load_y - $load_w / 2.0 - 0.31}]
 set vbp_pad_y [expr {$load_y - $load_w / 2.0 - 0.28}]
@@ -277,10 +277,12 @@ lassign $stage_x replica stage1 stage2 stage3 stage4
 # The well runs past both row ends to enclose the well tie (NW.e)
 rect nwell -0.5 $nwell_bottom [expr {$row_end + 0.5}] $cell_top
 
-# Metal4 tracks: vbp over the loads, the stage-to-stage pair above the input pair, the return pair below it
+# Metal4 tracks: vbp over the loads, the stage-to-stage pair on both sides of the output bars, the return
+# pair below the input pair. The p track runs above the bars, because below them it passed within 0.1 um of
+# the next stage's outn bar and bridge, and that coupling is inverting.
 set inp_y [expr {$pair_y + $pair_w / 2.0 + 0.22}]
 set inn_y [expr {$pair_y - $pair_w / 2.0 - 0.22}]
-set track_y [list [expr {$vbp_pad_y + 0.6}] [expr {$out_y - 0.4}] [expr {$out_y - 1.2}] [expr {$inn_y - 0.8}] [expr {$inn_y - 1.6}]]
+set track_y [list [expr {$vbp_pad_y + 0.6}] [expr {$out_y + 0.6}] [expr {$out_y - 1.2}] [expr {$inn_y - 0.8}] [expr {$inn_y - 1.6}]]
 proc track {i} { global track_y; return [lindex $track_y $i] }
 proc riser {x y_from track_index} {
     vline m3 $x $y_from [track $track_index]
