@@ -143,9 +143,9 @@ Matching
   side about the stage centre.
 - The replica sits in the row beside stage 1, and a column of shorted tail, pair and load devices ends
   the row on both sides, so the outer stages see neighbours on both sides.
-- Stage to stage, each phase runs on one of two Metal4 tracks between the input pair and the loads.
-  The output riser sits 0.6 um outside the input riser on both sides of a stage, so the p and n wires
-  of a phase have equal lengths.
+- Stage to stage, each phase runs on two Metal4 tracks, the p wire just above the output bars and the
+  n wire between them and the input pair. The output riser sits 0.6 um outside the input riser on both
+  sides of a stage, so the p and n wires of a phase have equal lengths.
 - The return pair from stage 4 runs back on two tracks below the input pairs and changes tracks once,
   between stages 2 and 3. That twist is the ring's inversion, and it gives each wire half of its run on
   each track.
@@ -180,46 +180,48 @@ with ``--schematic``.
      - 2.3742
      - commit 2768e44, ``--schematic``
    * - Extracted
-     - 0.2982
-     - 1.7848
-     - commit 2768e44
+     - 0.3053
+     - 1.8270
+     - commit 1387db1
 
-The extraction loss at the top of the range at ss_cold is therefore 12.4% against the schematic with
-its estimated wire loads and 24.8% against the bare schematic. Magic gives 6.7 to 7.7 fF of wiring on
-each ring node, 10.3 fF on ``ph3p`` and ``ph3n``, which also run back to stage 1, against the 3 fF that
-the schematic assumed. The replica's ``outp``, which leaves its stage by no track, carries 4.7 fF
-(2.8 fF of it to vdd), so about two thirds of a ring node's wiring lies inside its stage.
+The extraction loss at the top of the range at ss_cold is therefore 10.3% against the schematic with
+its estimated wire loads and 23.0% against the bare schematic. Magic gives 6.3 to 7.2 fF of wiring on
+each ring node, 10.0 and 10.2 fF on ``ph3n`` and ``ph3p``, which also run back to stage 1, against the
+3 fF that the schematic assumed. The replica's ``outp``, which leaves its stage by no track, carries
+4.4 fF (2.6 fF of it to vdd), so about two thirds of a ring node's wiring lies inside its stage. The
+largest coupling left between ring nodes is 0.73 fF from each stage's ``inp`` to its ``outn``.
 
-``signoff run signoff/vco_core.toml`` of commit ce46cba signed the core off (SIGNOFF PASS) with zero
+``signoff run signoff/vco_core.toml`` of commit 1387db1 signed the core off (SIGNOFF PASS) with zero
 DRC errors, an LVS match and the rows below, all on the extracted core. Its planted fault
 (``tests/faults/untwisted_return.patch``) draws the return pair straight to stage 1, without the twist,
 which leaves the ring without its inversion, and LVS catches it.
 
-.. list-table:: Tune bench, extracted core, commit ce46cba
+.. list-table:: Tune bench, extracted core, commit 1387db1
    :header-rows: 1
 
    * - Corner
      - ``f_lo_ghz`` (at most 0.8)
      - ``f_hi_ghz`` (at least 1.6)
    * - tt
-     - 0.4088
-     - 2.4392
+     - 0.4196
+     - 2.4965
    * - ss_cold
-     - 0.2981
-     - 1.7836
+     - 0.3053
+     - 1.8270
    * - ss_hot
-     - 0.4201
-     - 1.9174
+     - 0.4305
+     - 1.9634
    * - ff_cold
-     - 0.4246
-     - 2.9696
+     - 0.4347
+     - 3.0380
    * - ff_hot
-     - 0.6978
-     - 2.9737
+     - 0.7153
+     - 3.0447
 
-The same run gives an area of 1341.2 um2 (``vco_core.area_um2``, the row is 57.0 by 23.5 um) and
-202.4 fF of wiring capacitance in all (``vco_core.wiring_fF``), of which 102 fF lies on ``vbn`` and
-17 fF on ``vbp``.
+The same run gives an area of 1358.3 um2 (``vco_core.area_um2``, the row is 57.0 by 23.8 um) and
+200.6 fF of wiring capacitance in all (``vco_core.wiring_fF``), of which 102 fF lies on ``vbn`` and
+19 fF on ``vbp``. Less wiring also raises the bottom of the range, and ff_hot at ``vctrl_lo`` now
+stands 0.015 GHz above the plan's 0.7 GHz budget, though inside the 0.8 GHz limit.
 
 Own rule check
 ~~~~~~~~~~~~~~
@@ -273,6 +275,14 @@ Ring wiring three times the estimate
   input pairs, each strap's via was moved to the end of its stripe that faces the strap's destination,
   and the pair and load fingers were given 40% contact cover. The ring nodes fell to about 7 fF and the
   loss to 12.4% (commit 2768e44).
+
+Inverting coupling on the stage-to-stage p track
+  With both stage-to-stage tracks between the input pair and the output bars, the p track passed
+  within 0.1 um of the next stage's ``outn`` bar and bridge. Magic gave 1.20 fF from each stage's
+  ``inp`` to its ``outn``, a coupling that the stage's gain multiplies (commit 9729ecd). The p track was
+  moved above the output bars and the vdd rail 0.3 um further from the diode gate bars. The coupling
+  fell to 0.73 fF and the top of the range at ss_cold rose from 1.7836 GHz (sign-off run of commit
+  ce46cba, the same drawing as 9729ecd) to 1.8270 GHz (commit 1387db1).
 
 Minimum areas and the well tie at the row ends
   The first DRC run of the same core found Via1 and Via2 landings of 0.09 um2 on Metal2 (M2.d), the
