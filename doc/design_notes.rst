@@ -126,7 +126,7 @@ placed and every wire drawn by hand in the script. The row holds, from left to r
 the replica, stages 1 to 4 and a second dummy column, at a stage pitch of 10 um. Each stage is one
 ``vco_delay`` cell. From the bottom it contains four tail rows of eight 2/0.5 um fingers, the input pair,
 the output bars, and the loads in one NWell under the well tie. A substrate tie with its own Metal1 rail
-lies under the first, third and fifth tail bar, so every N+ area is within about 4 um of a tie.
+lies under the first, third and fifth tail bar, so every N+ area is within 3 um of a tie.
 
 .. image:: vco_core_layout.png
    :width: 100%

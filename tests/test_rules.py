@@ -66,38 +66,16 @@ def two_lines(layer_name, width, space, run, other_width=0.2):
     return [(layer_name, 0, 0, run, width), (layer_name, 0, width + space, run, width + space + other_width)]
 
 
-CASES = [
-    # rule, layer, width, run, space that must pass, space that must fail
-    ("M1.e", "Metal1", 0.4, 2.0, 0.23, 0.21),
-    ("M2.e", "Metal2", 0.5, 2.0, 0.25, 0.23),
-    ("M3.e", "Metal3", 0.5, 2.0, 0.25, 0.23),
-    ("M4.e", "Metal4", 0.5, 2.0, 0.25, 0.23),
-    ("M5.e", "Metal5", 0.5, 2.0, 0.25, 0.23),
-    ("M1.f", "Metal1", 10.5, 11.0, 0.62, 0.58),
-    ("M3.f", "Metal3", 10.5, 11.0, 0.62, 0.58),
-    ("TM2.bR", "TopMetal2", 6.0, 60.0, 5.1, 4.9),
-]
+@pytest.mark.parametrize("rule, layer_name, width, run, space", rules.SPACING_RULES)
+def test_spacing_both_sides_of_each_limit(tmp_path, rule, layer_name, width, run, space):
+    wide, long_run = width + 0.1, run + 1.0
+    assert not rules.check(write(tmp_path, two_lines(layer_name, wide, space + 0.02, long_run)))[rule]
+    spaces = rules.check(write(tmp_path, two_lines(layer_name, wide, space - 0.02, long_run), "bad.gds"))[rule]
+    assert spaces and min(spaces) == pytest.approx(space - 0.02, abs=0.002)
 
-
-@pytest.mark.parametrize("rule, layer_name, width, run, good, bad", CASES)
-def test_spacing_threshold(tmp_path, rule, layer_name, width, run, good, bad):
-    assert not rules.check(write(tmp_path, two_lines(layer_name, width, good, run)))[rule]
-    spaces = rules.check(write(tmp_path, two_lines(layer_name, width, bad, run), "bad.gds"))[rule]
-    assert spaces and min(spaces) == pytest.approx(bad, abs=0.002)
-
-
-@pytest.mark.parametrize("rule, layer_name, narrow, short, space", [
-    ("M1.e", "Metal1", 0.3, 0.9, 0.2),
-    ("M2.e", "Metal2", 0.39, 0.9, 0.22),
-    ("M2.f", "Metal2", 9.5, 9.5, 0.5),
-    ("TM2.bR", "TopMetal2", 4.5, 45.0, 4.0),
-])
-def test_spacing_needs_width_and_run(tmp_path, rule, layer_name, narrow, short, space):
-    wide = {"M1.e": 0.4, "M2.e": 0.5, "M2.f": 10.5, "TM2.bR": 6.0}[rule]
-    long_run = {"M1.e": 2.0, "M2.e": 2.0, "M2.f": 11.0, "TM2.bR": 60.0}[rule]
-    assert not rules.check(write(tmp_path, two_lines(layer_name, narrow, space, long_run)))[rule]
-    assert not rules.check(write(tmp_path, two_lines(layer_name, wide, space, short), "short.gds"))[rule]
-    assert rules.check(write(tmp_path, two_lines(layer_name, wide, space, long_run), "both.gds"))[rule]
+    # a line exactly at the width limit, or a run exactly at the run limit, is not yet wide or long
+    assert not rules.check(write(tmp_path, two_lines(layer_name, width, space - 0.02, long_run), "narrow.gds"))[rule]
+    assert not rules.check(write(tmp_path, two_lines(layer_name, wide, space - 0.02, run), "short.gds"))[rule]
 
 
 @pytest.mark.parametrize("first, second", [(0.21, 0.18), (0.18, 0.21)])
