@@ -228,7 +228,7 @@ Own rule check
 
 ``layout/rules.py`` measures two of the kit's rules on the built GDS, and ``make check`` runs it through
 ``make rules``, which fails on any violation or on a GDS that is missing or cannot be read. Layer numbers
-are read from the kit's layer table (``sg13g2.lyp``).
+are read at run time from the kit's KLayout layer table.
 
 .. list-table::
    :header-rows: 1
