@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all tuning test check signoff crossings lock clean
+.PHONY: all tuning test layout rules picture check signoff crossings lock clean
 
 all: tuning
 
@@ -12,14 +12,33 @@ tuning:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# Drawn core, written to build/gds by Magic run in its own folder
+layout: build/gds/vco_core.gds
+
+build/gds/vco_core.gds: layout/vco_core.tcl
+	mkdir -p build/magic build/gds
+	rm -f $@
+	cd build/magic && VCO_GDS=../gds/vco_core.gds magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/vco_core.tcl > magic.log 2>&1
+	test -s $@
+
+# Picture of the drawn core for the design notes
+picture: layout
+	klayout -zz -r doc/layout_picture.py -rd gds=build/gds/vco_core.gds -rd png=doc/vco_core_layout.png
+
+# Own check of LU.b and the wide-metal spacing rules on the built GDS
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/vco_core.gds --cell vco_core
+
+signoff: layout
 	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
-check: test signoff
+check: test rules signoff
 
 # Crossings of the corners, outside CI, one bench at a time
 CROSSING_BENCH ?= startup
