@@ -11,10 +11,12 @@ import numpy
 
 from figures import report
 from search import SearchError, search_control
-from waveform import MeasureError, duty, frequency, mean_over_periods, read_wrdata
+from waveform import MeasureError, crossings, duty, frequency, mean_over_periods, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 CYCLES = 10
+# The bottom of the control range at ss_cold fits about six periods in one run
+LEAST_CYCLES = 5
 DUTY_CYCLES = 20
 RUNS = 4
 # Off the time-step grid, because ngspice fails with "timestep too small" on a round-off step at a stop on the grid
@@ -70,8 +72,12 @@ def simulate(label, control, volts, step="2p"):
 
 
 def clock_frequency(time, clock, volts):
-    """Frequency at clk_out. A ring that did not run for enough cycles raises MeasureError."""
-    return frequency(time, clock, volts / 2, CYCLES)
+    """Frequency at clk_out over the last CYCLES periods, or over as few as LEAST_CYCLES where the ring is slow.
+
+    A ring that did not run for LEAST_CYCLES periods raises MeasureError.
+    """
+    periods = min(CYCLES, len(crossings(time, clock, volts / 2, "rise")) - 1)
+    return frequency(time, clock, volts / 2, max(periods, LEAST_CYCLES))
 
 
 class Runs:
