@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all tuning test layout rules picture check signoff crossings lock clean
+.PHONY: all tuning test layout pex rules picture check signoff crossings lock clean
 
 all: tuning
 
@@ -23,6 +23,13 @@ build/gds/vco_core.gds: layout/vco_core.tcl
 	cd build/magic && VCO_GDS=../gds/vco_core.gds magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/vco_core.tcl > magic.log 2>&1
 	test -s $@
 
+# Extracted core for the benches of the whole VCO, with the fingers of each device merged as the schematic has them
+pex: build/pex/vco_core.spice
+
+build/pex/vco_core.spice: build/gds/vco_core.gds layout/merge_fingers.py spice/vco_core.sp spice/vco_delay.sp
+	signoff extract signoff/vco_core.toml vco_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice $@
+
 # Picture of the drawn core for the design notes
 picture: layout
 	klayout -zz -r doc/layout_picture.py -rd gds=build/gds/vco_core.gds -rd png=doc/vco_core_layout.png
@@ -31,7 +38,7 @@ picture: layout
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/vco_core.gds --cell vco_core
 
-signoff: layout
+signoff: layout pex
 	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
