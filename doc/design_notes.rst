@@ -223,6 +223,10 @@ The same run gives an area of 1358.3 um2 (``vco_core.area_um2``, the row is 57.0
 19 fF on ``vbp``. Less wiring also raises the bottom of the range, and ff_hot at ``vctrl_lo`` now
 stands 0.015 GHz above the plan's 0.7 GHz budget, though inside the 0.8 GHz limit.
 
+With the extracted core in the whole VCO (``signoff sim signoff/vco.toml`` at ss_cold, commit 3025ad1,
+the other blocks as schematics), start-up took 143.2 ns (at most 200 ns) and the duty cycle at 1.6 GHz
+was 52.67% (47 to 53%), with the control searched to 0.737 V.
+
 Own rule check
 ~~~~~~~~~~~~~~
 
