@@ -1,7 +1,7 @@
 VCO clock at mid control
 .include ../spice/vco.sp
 .include fixture.sp
-.include balanced.sp
+.include running.sp
 
 vsupply vdd 0 {vdd}
 .param vctrl={vctrl_mid} tkick=0 vdd_start={vdd} t_ramp=1 ring_start={0.7*vdd}

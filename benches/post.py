@@ -45,12 +45,17 @@ def clock():
 
 
 def tune():
-    """Each end is read on its own, so a ring that stops at one end still gives the other figure."""
+    """Each end is read on its own, so a ring that stops at one end still gives the other figure.
+
+    The frequency is read at the clock buffer's output, because a converter that cannot follow the ring
+    can leave clk_out crossing vdd/2 with too little swing to switch the buffer.
+    """
     found, stopped = {}, []
     for end in ("lo", "hi"):
-        time, values = clock_wave(f"tune_{end}.dat")
+        time, values = clock_wave(f"tune_{end}.dat", ("clk_out", "clk_buf"))
         try:
-            found[f"f_{end}_ghz"] = guarded(frequency, time, values["clk_out"], supply() / 2, TUNE_CYCLES) / 1e9
+            found[f"f_{end}_ghz"] = guarded(frequency, time, values["clk_buf"], supply() / 2, TUNE_CYCLES) / 1e9
+            found[f"swing_{end}_pct"] = 100 * guarded(swing, time, values["clk_out"], TUNE_CYCLES, supply() / 2) / supply()
         except NotToggling as error:
             stopped.append(f"f_{end}_ghz: {error}")
     for line in stopped:

@@ -1,7 +1,7 @@
 VCO frequency at both ends of the control range
 .include ../spice/vco.sp
 .include fixture.sp
-.include balanced.sp
+.include running.sp
 
 vsupply vdd 0 {vdd}
 .param vctrl={vctrl_lo} tkick=0 vdd_start={vdd} t_ramp=1 ring_start={0.7*vdd}
@@ -9,11 +9,11 @@ vsupply vdd 0 {vdd}
 
 * The stop times lie off the 2 ps grid, because ngspice fails with "timestep too small" on a round-off step at a stop on the grid.
 .control
-save v(clk_out)
+save v(clk_out) v(clk_buf)
 tran 2p 29.9991n 0 2p
-wrdata tune_lo.dat v(clk_out)
+wrdata tune_lo.dat v(clk_out) v(clk_buf)
 alter vcontrol dc=$&vctrl_hi
 tran 2p 29.9991n 0 2p
-wrdata tune_hi.dat v(clk_out)
+wrdata tune_hi.dat v(clk_out) v(clk_buf)
 .endc
 .end

@@ -47,7 +47,7 @@ def simulate(label, control, volts, step="2p"):
         f".include {os.path.abspath(setting('netlist'))}",
         f".include {ROOT}/spice/vco.sp",
         f".include {ROOT}/benches/fixture.sp",
-        f".include {ROOT}/benches/balanced.sp",
+        f".include {ROOT}/benches/running.sp",
         # Only the IP's supply moves. The reference and the buffer stay on their own supplies at the corner's vdd.
         f"vsupply vdd 0 {volts}",
         f".param vctrl={control} tkick=0 vdd_start={{vdd}} t_ramp=1 ring_start={0.7 * volts:.6g}",

@@ -38,10 +38,23 @@ def test_clock_swing_is_a_share_of_the_supply(run):
 
 def test_tune_reads_each_end_from_its_own_file(run):
     for name, frequency in (("tune_lo.dat", 0.7e9), ("tune_hi.dat", 1.9e9)):
-        write(run / name, *square(frequency, 1.2))
+        time, wave = square(frequency, 1.2, low=0.12)
+        write(run / name, time, wave, 1.2 - wave)
     figures = post.tune()
     assert figures["f_lo_ghz"] == pytest.approx(0.7, rel=1e-3)
     assert figures["f_hi_ghz"] == pytest.approx(1.9, rel=1e-3)
+    assert figures["swing_hi_pct"] == pytest.approx(90, abs=0.01)
+
+
+def test_tune_reads_the_buffer_not_the_converter(run, capsys):
+    # clk_out still crosses vdd/2 with a small swing while the buffer output sits at the rail
+    for name in ("tune_lo.dat", "tune_hi.dat"):
+        time = numpy.arange(0, 30e-9, STEP)
+        small = 0.6 + 0.1 * numpy.sin(2 * numpy.pi * 2.2e9 * time)
+        write(run / name, time, small, numpy.full_like(time, 1.2) if name == "tune_hi.dat" else square(0.5e9, 1.2)[1])
+    assert post.main(["post.py", "tune"]) == 0
+    printed = capsys.readouterr().out
+    assert "f_lo_ghz = 0.5" in printed and "f_hi_ghz =" not in printed
 
 
 def chirp(settled, stop=250e-9, final=1e9):
@@ -100,8 +113,8 @@ def test_missing_or_garbled_file_fails(run):
 
 def test_tune_gives_the_end_that_runs_when_the_other_stops(run, capsys):
     time, wave = square(1.9e9, 1.2)
-    write(run / "tune_hi.dat", time, wave)
-    write(run / "tune_lo.dat", time, numpy.full_like(time, 1.2))
+    write(run / "tune_hi.dat", time, wave, wave)
+    write(run / "tune_lo.dat", time, numpy.full_like(time, 1.2), numpy.full_like(time, 1.2))
     assert post.main(["post.py", "tune"]) == 0
     printed = capsys.readouterr().out
     assert "f_hi_ghz = 1.9" in printed and "f_lo_ghz =" not in printed
