@@ -29,30 +29,39 @@ vsense vbphold vbpheld 0
 .csparam vdd_lo={vdd_lo}
 .csparam vdd_hi={vdd_hi}
 
+* The figure covers 0.3 to 0.6 V of control, which holds the 1.2 GHz control of every corner. Above
+* that the control stage leaves saturation at 1.08 V and the spread is printed for each control only.
 .control
 set num_threads=1
 save vsense#branch @n.xfree.xvbpdiode.nsg13_lv_pmos[ids]
 let controls = vector(6) * 0.1 + 0.3
-let shifts = vector(6)
 let step = ($&vdd_hi - $&vdd_lo) / 4
 let index = 0
 let worst = 0
+let lowest = 1
 while index < length(controls)
   alter vcontrol dc = controls[index]
   dc vsupply $&vdd_lo $&vdd_hi $&step
   let current = i(vsense)
   let diode = @n.xfree.xvbpdiode.nsg13_lv_pmos[ids]
   let sunk = abs(diode[0])
+  if sunk < lowest
+    let lowest = sunk
+  end
   let spread = 100 * (vecmax(current) - vecmin(current)) / sunk
-  let shifts[index] = spread
-  if spread > worst
-    let worst = spread
+  if index < 4
+    if spread > worst
+      let worst = spread
+    end
   end
   let control_mv = 1000 * controls[index]
   let sunk_ua = 1e6 * sunk
-  echo "control $&control_mv mV sunk $&sunk_ua uA shift $&spread %"
+  echo "control $&control_mv mV: sunk $&sunk_ua uA, shift $&spread %"
   let index = index + 1
 end
-echo "bias_shift_pct = $&worst"
+* A bias path that sinks nothing would read as no shift, so it gives no figure.
+if lowest > 1e-7
+  echo "bias_shift_pct = $&worst"
+end
 .endc
 .end

@@ -45,18 +45,37 @@ One-polarity converter
 
 One-way control mirror
   The control current is the difference between the degenerated control NMOS and a matched copy at an
-  internal reference near 0.28 V. The difference is taken at its own node and passed through a one-way
+  internal reference near 0.22 V. The difference is taken at its own node and passed through a one-way
   mirror, so a negative difference at the bottom of the control range clips to zero, and the floor
   current from iref is added after it. Returning the copy's current straight to ``vbp`` would let a
   negative difference eat the floor current with fast transistors and high resistors, and stop the ring
   inside the control range. With the mirror, the ring runs at ``vctrl_lo`` at ff_hot with worst-case
   resistors (``ff_hot_rwcs`` in ``benches/crossings.toml``), as the design review table records.
 
-Cascoded sinks into ``vbp``
-  The control and floor sinks reach ``vbp`` through one NMOS cascode, and the reference has a mirror of
-  its own with 2 um devices and a cascoded sink. ``vbp`` follows VDD, so every sink drain and every
-  mirror whose drain follows VDD moved the tail current with the supply. The control NMOS and its copy
-  were lengthened to 2 um for the same reason. This adds eight devices to ``vco_bias``.
+Supply-independent bias path
+  Every current that crosses between a VDD-referenced node and a ground-referenced node now does so
+  through a cascode whose gate does not move with VDD. The NMOS cascode gates are taps of a resistor
+  string (8, 8 and 11 kOhm of rppd) that the reference current flows through above its mirror diode,
+  so they come from the bench reference and not from the core rail. The PMOS cascode gate ``pcas`` is
+  a narrow 2/2 um diode fed from a cascoded sink. With these gates the control NMOS and its copy have
+  cascodes on the top tap, the one-way mirror and the reference source have PMOS cascodes on ``pcas``,
+  and the reference sink and the sinks into ``vbp`` have two NMOS cascodes each. The iref pin sits
+  about 0.94 V above vss at ss_cold in place of one diode drop. The PMOS-fed cascode gate of the first
+  cut is gone, and ``vco_bias`` has eight more transistors and three more resistors.
+
+  The reason is the output conductance of this kit's NMOS. A mirror output at 0.25 V loses 0.06% to
+  0.12% of its current a millivolt of drain, for every size tried from 8/1 um to 64/4 um at ss_cold,
+  and one NMOS cascode passes about 8 mV of its 240 mV drain step to its source whatever its length
+  (0.5 to 2 um). A single cascode therefore left 0.5% of sink current on each node that follows VDD.
+
+Converter input copies removed
+  Stages 1 to 3 no longer carry copies of the converter's input pair. They only equalised the phase
+  spacing, and the clock is taken from one phase.
+
+Wider ring tails
+  Every ring and replica tail is 64/0.5 um in 32 fingers in place of 16/0.5 um. The tail node is a
+  common-mode node, so its capacitance costs little of the ring's speed, and the wider tail starves less
+  at the crossing.
 
 Search within four runs inside the bracket
   A search for the control of a given frequency runs both ends of the control range and then at most
@@ -117,3 +136,48 @@ Duty cycle at ss_cold
   The converter's duty cycle at 1.6 GHz spans 47.6% (ss_hot) to 52.9% (ss_cold) over the corners in the
   CI run of commit a46aaac, with ss_cold 0.06% inside the limit. The inverter's P/N ratio trims the middle of that spread, not its width, so a wider margin
   needs the converter's corner spread reduced.
+
+Supply shift of the bias path
+  The ``bias_supply`` bench holds ``vbp`` at its 1.08 V swing below VDD and prints the spread of the
+  current sunk from ``vbp`` from 1.08 to 1.32 V, at controls of 0.3 to 0.8 V. At ss_cold the first-cut
+  bias moved 5.06% at 0.6 V and 5.40% at 0.8 V (commit 5da85c6). Single-device probes of that bias put
+  +8.6% on the ``pbias`` sink, 23 mV of movement on the cascode gate into ``vbp``, +2.9% on the
+  one-way mirror output and +2.1% on the control NMOS, whose drain follows VDD. With the cascodes of
+  the revised bias path the bench gives 0.21% at 0.5 V and 0.31% at 0.8 V at ss_cold (commit e5ddd49),
+  against a budget of 0.5%.
+
+Common-mode latch of the ring
+  The ring has static states in which the stages alternate between a high and a low common mode (about
+  1.06 V and 0.52 V at ss_cold, 1.08 V), with the starved stages carrying 30 to 40 uA against the
+  replica's 240 uA. Four inverting stages make the common-mode loop positive, and at high control the
+  tails leave saturation at the crossing, so the common-mode gain of a stage exceeds one. A ``.nodeset``
+  of that pattern finds the state at 1.08 to 1.2 V with high control at tt, ss_cold and ss_hot for every
+  tail tried (16/0.5 um of the first cut, 32/0.5, 64/0.5, 64/1, 48/2, 64/2 and 96/2 um), and a pair
+  widened to 4.5 or 6 um only removes some of the cases. The DC point that a transient starts from lands
+  in the state at some corners (gmin and source stepping both end there), and the ring then never runs.
+  With the revised bias the supply search's DC point at ss_cold and ``vctrl_hi`` lands in it, and so
+  does the tune bench's. A power-up does not reach it: the start-up bench settles in 147 ns at ss_cold
+  and 137 ns at ss_hot, and in 65.6 ns and 53.9 ns at ``vctrl_hi``. Started from a balanced ring (every
+  ring node at 0.7 VDD by ``.ic``) the ring runs at every corner, at 1.08 and 1.32 V and at 0.5 and
+  0.85 V of control. The latch stays open until the common-mode gain is below one at the crossing or
+  the benches start from a balanced ring.
+
+Longer tails latch from a balanced start
+  With the first-cut bias, tails of 64/1 um avoid the latched DC point that 64/0.5 um lands in at ss_hot
+  and ``vctrl_hi`` (tune gave 2.137 GHz there), but from a balanced start 64/1 um and 64/2 um tails latch
+  at ss_cold and ss_hot with 0.85 V of control once the control resistor is 17.5 kOhm. 64/0.5 um runs there at 2.1 GHz (ss_cold) and 2.2 GHz (ss_hot), so the tails stay at
+  64/0.5 um. The 64/1 um tails gave a supply shift of 3.99% at ss_cold with the first-cut bias against
+  3.75% for 64/0.5 um.
+
+Top frequency after the cascodes
+  The control cascode takes about 80 mV under the difference node at ss_cold and ``vctrl_hi``. With the
+  24 kOhm control resistor and 64/1 um tails the top at ss_cold fell from 1.99 GHz (first-cut bias) to
+  1.79 GHz. The control and copy
+  resistors went to 17.5 kOhm, which raises the current at every control and brings the top back to
+  2.13 GHz at ss_cold. f at ``vctrl_lo`` is set by the floor alone and does not change.
+
+Floor current
+  With the converter copies gone and the wider tails, the 4 uA floor gave 0.813 GHz at ``vctrl_lo`` at
+  ff_hot (commit 5da85c6), over the limit. The floor is now 3 uA, which gives 0.656 GHz at ff_hot and
+  0.249 GHz at ss_cold. At ss_cold only seven periods then fit in 30 ns, so the search benches see no
+  frequency at ``vctrl_lo`` there and bracket from zero, which the search accepts.

@@ -26,7 +26,7 @@ xrefsink refsinkdrain irefgate vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0
 xrefdiode refgate refgate vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xrefsource refcascodesource refgate vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xrefcascodep reference pcas refcascodesource vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xrref reference vss vss rppd w=0.5u l=28u b=3 $ 58 kOhm, about 0.22 V at ss_cold and at ff_hot, which sits with the control threshold at ss_cold
+xrref reference vss vss rppd w=0.5u l=35u b=3 $ 73 kOhm, about 0.27 V, which keeps the copy above the control at vctrl_lo at the fast corners
 
 * CONTROL PAIR
 * Both devices have a cascode on the top tap, so their drains no longer follow vdd.

@@ -25,7 +25,7 @@ stage 4 into a CMOS clock.
 | vdd | supply | 1.08 to 1.32 V | core rail, shared with logic |
 | vss | ground | 0 V | substrate tie |
 | vctrl | analog in | 0.20 to 0.85 V | one control range at every corner |
-| iref | current in | 20 uA into the pin | ends in an NMOS diode |
+| iref | current in | 20 uA into the pin | flows through a resistor string into an NMOS diode, so the pin sits up to about 0.94 V (ss_cold) |
 | clk_out | out | CMOS | drives one sg13g2_buf_8 input |
 
 ## Results
