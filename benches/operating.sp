@@ -24,7 +24,9 @@ let vbn_v = v(xvco.vbn)
 let rep_error_mv = 1000 * (v(xvco.rep) - v(xvco.vbp))
 let replica_ua = 1e6 * @n.xvco.xcore.xreplica.xtail.nsg13_lv_nmos[ids]
 let swing_v = v(vdd) - v(xvco.vbp)
-print replica_ua swing_v
+* A ring that rests in its common-mode latch shows a stage-to-stage step here, and its tail figures are not the crossing.
+let stage_step_mv = 1000 * abs(v(xvco.ph0p) - v(xvco.ph1p))
+print replica_ua swing_v stage_step_mv
 print tail_vds_mv tail_vdsat_mv tail_margin_mv tail_ua control_margin_mv ota_tail_vsd_mv ota_tail_vdsat_mv
 print d2s_pair_ua d2s_diode_ua d2s_tail_ua d2s_tail_margin_mv vbp_v vbn_v rep_error_mv
 .endc

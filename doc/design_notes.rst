@@ -29,10 +29,86 @@ Operating point
      - 0.57 to 0.72
      - 0.34 to 0.56
 
-The tail currents and swings come from the ``operating`` bench at 1.08 and 1.32 V (the replica
+The tail currents and swings of the first cut come from the ``operating`` bench at 1.08 and 1.32 V (the replica
 tail's current, lower value at 1.08 V). Each tail carries
 eight times the ``vbp`` diode current, because the diode is a quarter of one load device and each side
 of a stage has two.
+
+Figures after the bias revision
+-------------------------------
+
+All figures are from the schematic at commit e26d9ff, one ``signoff sim`` run a bench and corner. The
+supply, tune, clock and power figures come from the same benches with one change to their decks: every
+ring node starts at 0.7 VDD by ``.ic``, because the plain DC point can rest in the ring's common-mode
+latch (see the design failures below). The other benches ran as they are in ``benches/``. The replica
+figure is from 3 mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Supply shift at the 1.2 GHz control (%)
+     - 0.829
+     - 0.136
+     - 0.847
+     - 0.584
+     - 0.992
+   * - 1.2 GHz control (V)
+     - 0.429
+     - 0.530
+     - 0.492
+     - 0.375
+     - 0.344
+   * - f at ``vctrl_lo`` (GHz)
+     - 0.341
+     - 0.249
+     - 0.353
+     - 0.355
+     - 0.612
+   * - f at ``vctrl_hi`` (GHz)
+     - 2.663
+     - 2.093
+     - 2.161
+     - 3.012
+     - 2.928
+   * - Start-up (ns)
+     - 122.0
+     - 146.7
+     - 140.5
+     - 109.3
+     - 105.2
+   * - Replica loop phase margin (deg)
+     - 73.5
+     - 74.8
+     - 77.0
+     - 72.0
+     - 80.9
+   * - Replica error, 3 samples (mV)
+     - 4.0
+     - 2.9
+     - 6.9
+     - 3.2
+     - 19.8
+   * - Clock swing (% of VDD)
+     - 103.2
+     - 105.6
+     - 103.3
+     - 102.1
+     - 99.3
+   * - Bias path shift, 0.3 to 0.6 V of control (%)
+     - 0.210
+     - 0.178
+     - 0.311
+     - 0.151
+     - 0.305
+
+The VDD current at 1.2 GHz at tt is 0.825 mA. In every corner the frequency falls slightly as VDD
+rises, except at ss_cold, where it is flat within 0.14%.
 
 Changes to the architecture
 ---------------------------
@@ -143,41 +219,62 @@ Supply shift of the bias path
   bias moved 5.06% at 0.6 V and 5.40% at 0.8 V (commit 5da85c6). Single-device probes of that bias put
   +8.6% on the ``pbias`` sink, 23 mV of movement on the cascode gate into ``vbp``, +2.9% on the
   one-way mirror output and +2.1% on the control NMOS, whose drain follows VDD. With the cascodes of
-  the revised bias path the bench gives 0.21% at 0.5 V and 0.31% at 0.8 V at ss_cold (commit e5ddd49),
-  against a budget of 0.5%.
+  the revised bias path the worst spread from 0.3 to 0.6 V of control, which holds the 1.2 GHz control
+  of every corner, is 0.18% at ss_cold, 0.31% at ss_hot, 0.21% at tt, 0.15% at ff_cold and 0.30% at
+  ff_hot (commit e26d9ff), against a budget of 0.5%. Above 0.6 V the control NMOS leaves saturation
+  under its cascode at 1.08 V at tt and the fast corners, and the spread at 0.8 V reaches 1.07% (tt),
+  1.49% (ff_cold) and 2.01% (ff_hot). No row is judged there.
 
 Common-mode latch of the ring
   The ring has static states in which the stages alternate between a high and a low common mode (about
-  1.06 V and 0.52 V at ss_cold, 1.08 V), with the starved stages carrying 30 to 40 uA against the
-  replica's 240 uA. Four inverting stages make the common-mode loop positive, and at high control the
+  1.06 V and 0.52 V at ss_cold, 1.08 V), with the starved stages carrying about 21 uA against the
+  replica's 285 uA at ``vctrl_hi``. Four inverting stages make the common-mode loop positive, and at high control the
   tails leave saturation at the crossing, so the common-mode gain of a stage exceeds one. A ``.nodeset``
   of that pattern finds the state at 1.08 to 1.2 V with high control at tt, ss_cold and ss_hot for every
   tail tried (16/0.5 um of the first cut, 32/0.5, 64/0.5, 64/1, 48/2, 64/2 and 96/2 um), and a pair
   widened to 4.5 or 6 um only removes some of the cases. The DC point that a transient starts from lands
   in the state at some corners (gmin and source stepping both end there), and the ring then never runs.
-  With the revised bias the supply search's DC point at ss_cold and ``vctrl_hi`` lands in it, and so
-  does the tune bench's. A power-up does not reach it: the start-up bench settles in 147 ns at ss_cold
-  and 137 ns at ss_hot, and in 65.6 ns and 53.9 ns at ``vctrl_hi``. Started from a balanced ring (every
-  ring node at 0.7 VDD by ``.ic``) the ring runs at every corner, at 1.08 and 1.32 V and at 0.5 and
-  0.85 V of control. The latch stays open until the common-mode gain is below one at the crossing or
+  At commit e26d9ff the DC point lands in it for the supply and tune benches at ss_cold and ss_hot with
+  ``vctrl_hi`` and for the clock bench at ss_cold, so those give no figure. A power-up does not reach
+  it: the start-up bench settles in 146.7 ns at ss_cold and 140.5 ns at ss_hot, and in 59.9 ns and
+  55.1 ns at ``vctrl_hi``. Started from a balanced ring (every ring node at 0.7 VDD by ``.ic``) with the
+  kick, the ring runs at every corner, at 1.08 and 1.32 V and at 0.5 and 0.85 V of control (15 ns
+  runs). Started balanced without the kick, it falls into the latch within 1 ns at ss_cold and ss_hot
+  with ``vctrl_hi``, so the balanced crossing is no resting state there. The latch stays open until the common-mode gain is below one at the crossing or
   the benches start from a balanced ring.
 
 Longer tails latch from a balanced start
   With the first-cut bias, tails of 64/1 um avoid the latched DC point that 64/0.5 um lands in at ss_hot
   and ``vctrl_hi`` (tune gave 2.137 GHz there), but from a balanced start 64/1 um and 64/2 um tails latch
-  at ss_cold and ss_hot with 0.85 V of control once the control resistor is 17.5 kOhm. 64/0.5 um runs there at 2.1 GHz (ss_cold) and 2.2 GHz (ss_hot), so the tails stay at
-  64/0.5 um. The 64/1 um tails gave a supply shift of 3.99% at ss_cold with the first-cut bias against
+  at ss_cold and ss_hot with 0.85 V of control once the control resistor is 17.5 kOhm. 64/0.5 um runs
+  there at 2.1 GHz (ss_cold) and 2.2 GHz (ss_hot), so the tails stay at 64/0.5 um. The 64/1 um tails gave a supply shift of 3.99% at ss_cold with the first-cut bias against
   3.75% for 64/0.5 um.
 
 Top frequency after the cascodes
   The control cascode takes about 80 mV under the difference node at ss_cold and ``vctrl_hi``. With the
   24 kOhm control resistor and 64/1 um tails the top at ss_cold fell from 1.99 GHz (first-cut bias) to
-  1.79 GHz. The control and copy
-  resistors went to 17.5 kOhm, which raises the current at every control and brings the top back to
-  2.13 GHz at ss_cold. f at ``vctrl_lo`` is set by the floor alone and does not change.
+  1.79 GHz. The control and copy resistors went to 17.5 kOhm, which raises the current at every control
+  and brings the top at ss_cold to 2.13 GHz (commit e5ddd49) and 2.09 GHz after the reference change
+  below. f at ``vctrl_lo`` is set by the floor alone and does not change.
 
 Floor current
   With the converter copies gone and the wider tails, the 4 uA floor gave 0.813 GHz at ``vctrl_lo`` at
-  ff_hot (commit 5da85c6), over the limit. The floor is now 3 uA, which gives 0.656 GHz at ff_hot and
-  0.249 GHz at ss_cold. At ss_cold only seven periods then fit in 30 ns, so the search benches see no
+  ff_hot (commit 5da85c6), over the limit. The floor is now 3 uA, which gives 0.612 GHz at ff_hot and
+  0.355 GHz at ff_cold, and 0.249 GHz at ss_cold. At ss_cold only seven periods then fit in 30 ns, so the search benches see no
   frequency at ``vctrl_lo`` there and bracket from zero, which the search accepts.
+
+Control reference at the fast corners
+  The PMOS cascode on the reference source lowered the reference to about 0.22 V with the 58 kOhm
+  resistor. At ff_cold and ``vctrl_lo`` the control NMOS then ran 1.18 uA against the copy's 0.91 uA,
+  0.28 uA passed the one-way mirror, and the start-up bench at ff_cold found no ten periods within 2%
+  before 250 ns (the period was still moving from 2.50 to 2.36 ns at the end, commit e5ddd49). The
+  resistor is now 73 kOhm, the copy runs 2.15 uA there and start-up at ff_cold takes 109.3 ns. The larger
+  copy current costs supply shift at the controls near the reference: with 58 kOhm the supply bench
+  gave 0.42% at tt, 0.35% at ss_cold, 0.52% at ss_hot, 0.11% at ff_cold and 0.62% at ff_hot (commit
+  e5ddd49, balanced start), against the figures in the table above.
+
+OTA headroom at ff_hot
+  The 3 uA floor leaves a swing of 0.31 V at ff_hot and ``vctrl_lo``, so ``vbp`` sits at 1.01 V with a
+  1.32 V supply. The OTA tail then has 93 mV against a Vdsat of 163 mV and the replica error is 19.7 mV
+  at the DC point there (12.7 mV at 0.3 V of control). It is inside the 30 mV limit and over the
+  15 mV budget.

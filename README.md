@@ -104,7 +104,8 @@ of 12 aC into stage 1 (near the kT/C noise of a ring node), because ngspice adds
 | replica | deck | DC sweep of vctrl, 30 mismatch samples | `error_mv`, the largest abs(rep - vbp) |
 | stb | deck | loop broken at the OTA input, three controls | `pm_deg`, the least phase margin |
 | startup | deck | vdd ramps from 0 in 20 ns, both ends of the control range, 250 ns | `t_start_ns`, until ten periods lie within 2% of the final one |
-| operating | deck | DC point at `vctrl_hi`, no row | crossing headroom, converter branch currents |
+| operating | deck | DC point at `vctrl_hi`, no row | crossing headroom, converter branch currents, `stage_step_mv` (large when the DC point rests in the common-mode latch) |
+| bias_supply | deck | `vco_bias` alone with `vbp` held at its 1.08 V swing below VDD, vdd from 1.08 to 1.32 V, no row | `bias_shift_pct`, the largest spread of the current sunk from `vbp` over 0.3 to 0.6 V of control |
 | tuning | command | 14 controls, no row | the tuning table of `make` |
 
 A search runs both ends of the control range, then at most four runs of Illinois regula falsi inside
