@@ -52,7 +52,7 @@ xfloor sinkdrain irefgate vss vss sg13_lv_nmos w=3u l=2u ng=2 as=1.02p ad=0.57p 
 
 * CASCODE
 * Two cascodes into vbp. One alone let the sink drain move 8 mV over the supply range, which is 0.5% of sink current in this kit.
-xuppercascode vbp uppergate cascodemiddle vss sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ leaves triode above about 1.1 V at ss_cold and vctrl_hi
+xuppercascode vbp uppergate cascodemiddle vss sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ in triode at 1.08 V at ss_cold (69 mV at 0.52 V of control), where the lower cascode still holds the sinks
 xcascode cascodemiddle cascodegate sinkdrain vss sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 
 * SWING DIODE
