@@ -278,3 +278,10 @@ OTA headroom at ff_hot
   1.32 V supply. The OTA tail then has 93 mV against a Vdsat of 163 mV and the replica error is 19.7 mV
   at the DC point there (12.7 mV at 0.3 V of control). It is inside the 30 mV limit and over the
   15 mV budget.
+
+Duty cycle at ss_hot after the revision
+  With the balanced start the duty bench gives 48.55% at tt, 51.82% at ss_cold, 46.79% at ss_hot,
+  49.84% at ff_cold and 50.48% at ff_hot (commit 6388fc0), so ss_hot is now 0.21% under the 47% limit,
+  against 47.6% in the first cut. With the converter input copies put back on stages 1 to 3 and nothing
+  else changed, ss_hot gives 47.16%, so the copies' removal costs about 0.4% there and the tails and
+  bias the rest. The converter's own corner spread is what leaves no margin.
