@@ -276,8 +276,8 @@ Control reference at the fast corners
 OTA headroom at ff_hot
   The 3 uA floor leaves a swing of 0.31 V at ff_hot and ``vctrl_lo``, so ``vbp`` sits at 1.01 V with a
   1.32 V supply. The OTA tail then has 93 mV against a Vdsat of 163 mV and the replica error is 19.7 mV
-  at the DC point there (12.7 mV at 0.3 V of control). It is inside the 30 mV limit and over the
-  15 mV budget.
+  at the DC point there (12.7 mV at 0.3 V of control). The replica bench gives 17.5 to 22.9 mV at
+  ff_hot in 30 mismatch samples (commit 36fd068), inside the 30 mV limit and over the 15 mV budget.
 
 Duty cycle at ss_hot after the revision
   With the balanced start the duty bench gives 48.55% at tt, 51.82% at ss_cold, 46.79% at ss_hot,
