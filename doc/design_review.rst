@@ -97,3 +97,70 @@ Second review
      - serious
      - Fixed: Illinois regula falsi inside the bracket of the control range, and no figure unless the last run lies within 0.5% of the target.
      - ``tests/test_search.py`` on the review's curve (0.5 GHz at 0.20 V, 1.77 GHz at 0.73 V, 1.85 GHz at 0.85 V), and ``tests/test_vcobench.py``.
+
+Third review, after the first cut
+---------------------------------
+
+The first cut was reviewed by reading its netlists and waveforms and by short runs of one bench at one
+corner, and the changes proposed from that were given to one fresh reviewer (cases R1 to R4). The figures
+of the fix column are from the schematic unless they say extracted. CI run figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - Supply row at ss_cold, 6.70% against 3%. The bias path gave about 4.1% (one-way mirror Vsd moving 0.24 V, a cascode gate moving 25 mV, the floor sharing the sink drain) and the ring about 2.5% (crossing starvation).
+     - serious
+     - Cascode gates taken from a resistor string on iref, a cascoded control pair, reference and one-way mirror, a double cascode into ``vbp``, tails 64/0.5 um, converter copies removed. The bias path alone moves 0.15 to 0.31% at ss_cold with ``vbp`` held.
+     - ``bias_supply`` bench at ss_cold (design time, no row). Supply bench in CI at every corner, with the core extracted.
+   * - 12
+     - Crossing headroom at 1.08 V, ss_cold: the stage-1 tail sits 109 mV below its Vdsat at the crossing.
+     - serious
+     - Accepted where it cannot be closed. With 64/0.5 um tails the margin at ``vctrl_hi`` is -8.3 mV at tt and +154 to +159 mV at ff. At ss_cold and ss_hot the balanced crossing is no resting state (V2, V3), so no figure is given there; its cost is inside the supply figure.
+     - ``operating`` bench with ``--schematic`` (it probes devices by name); supply bench in CI.
+   * - 13
+     - Duty under mismatch: 47.0 to 60.4% over eight samples at ss_cold, from the converter's mean level against the inverter's threshold.
+     - serious
+     - AC-coupled inverter held at its own trip point, then an output inverter (an architecture change, in the design notes).
+     - Duty bench in CI at every corner; ``make duty-mismatch`` (30 samples at ss_cold and ff_hot), recorded in ``doc/duty_mismatch.txt``.
+   * - 14
+     - The phase-margin code read a loop wired as positive feedback (+180 degrees) as 231.9 degrees of margin.
+     - serious
+     - A loop whose phase at the lowest frequency is more than 45 degrees from 0 gives no margin.
+     - ``tests/test_loop.py`` with +180, -180 and +360 degrees, which must fail, and with -30 and +40 degrees, which are read. The planted fault with the OTA's inputs swapped is caught this way in CI.
+   * - 15
+     - The reference current moved 1.2% in the supply sweep through its 1 MOhm, and start-up ramped only the IP's supply.
+     - minor
+     - The reference and the buffer stay on their own supplies at the corner's vdd in the supply sweep. In start-up every supply ramps, and the reference current with its supply.
+     - ``tests/test_vcobench.py`` (the deck written for each supply); startup bench in CI.
+   * - 16
+     - The converter's self-biased loop had no loop gain shown.
+     - minor
+     - ``converter`` bench: loop gain of the self-bias loop and of the inverter's feedback loop, from a voltage and a current injection at the gate.
+     - Row ``pm_converter`` in CI, with the state given in ``signoff/pending``.
+   * - R1
+     - A replica tap at 40% of the swing leaves the replica unable to carry 270 uA at ss_cold ``vctrl_hi``.
+     - serious
+     - Tap rejected.
+     - Short runs with a behavioural tap, before this revision.
+   * - R2
+     - A 4.5/0.3 um pair drops the top at ss_cold from 1.692 to 1.448 GHz.
+     - serious
+     - Longer pair rejected.
+     - Tune bench at ss_cold, before this revision.
+   * - R3
+     - An AC-coupled inverter with a 200 kOhm rppd feedback resistor collapses clk_out to 0.44 to 0.64 V at ss_cold.
+     - serious
+     - 54 fF cap_cmim and a 50 kOhm rhigh, which has less capacitance per ohm; duty read after the coupling settles (within 0.1% after 5 ns in the duty bench's last run).
+     - Clock, duty and startup benches in CI; the mismatch run.
+   * - R4
+     - At a 21 to 26% extraction loss the top at ss_cold would miss, and one extracted cell leaves out the wiring between stages.
+     - serious
+     - The whole ``vco_core`` drawn and extracted. The loss at the top at ss_cold is 10.3% against the schematic with its old wire loads.
+     - ``signoff/vco_core.toml`` (tune on the extracted core at every corner); every bench of ``signoff/vco.toml`` on the extracted core.

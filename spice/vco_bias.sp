@@ -26,7 +26,7 @@ xrefsink refsinkdrain irefgate vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0
 xrefdiode refgate refgate vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xrefsource refcascodesource refgate vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xrefcascodep reference pcas refcascodesource vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xrref reference vss vss rppd w=0.5u l=28u b=3 $ 58 kOhm, about 0.22 V at ss_cold and at ff_hot, which sits with the control threshold at ss_cold
+xrref reference vss vss rppd w=0.5u l=35u b=3 $ 73 kOhm, about 0.27 V, which keeps the copy above the control at vctrl_lo at the fast corners
 
 * CONTROL PAIR
 * Both devices have a cascode on the top tap, so their drains no longer follow vdd.
@@ -52,7 +52,7 @@ xfloor sinkdrain irefgate vss vss sg13_lv_nmos w=3u l=2u ng=2 as=1.02p ad=0.57p 
 
 * CASCODE
 * Two cascodes into vbp. One alone let the sink drain move 8 mV over the supply range, which is 0.5% of sink current in this kit.
-xuppercascode vbp uppergate cascodemiddle vss sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ leaves triode above about 1.1 V at ss_cold and vctrl_hi
+xuppercascode vbp uppergate cascodemiddle vss sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ in triode at 1.08 V at ss_cold (69 mV at 0.52 V of control), where the lower cascode still holds the sinks
 xcascode cascodemiddle cascodegate sinkdrain vss sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 
 * SWING DIODE
