@@ -163,6 +163,39 @@ Loop-gain bench wiring
   The stability bench wires ``vco_bias``, ``vco_ota``, ``vco_core`` and ``vco_d2s`` itself, with a 0 V
   source between ``rep`` and the OTA input. The product top ``vco`` carries no such source.
 
+Running start of the transients
+  Every transient but start-up now begins at a DC point found with the eight ring nodes held by
+  ``.ic`` in a switched pattern (``benches/running.sp``): stages 1, 2 and 4 switched, stage 3 held
+  against its input, 0.2 V either side of 0.7 VDD. A wave runs from there once the nodes are released.
+  The plain DC point can rest in the ring's common-mode latch, and a ring released at its balanced
+  point falls into the latch within 1 ns at ss_cold and ss_hot with ``vctrl_hi`` (design failures
+  below), so neither start gives a figure there. With the running start the supply bench gives 0.27%
+  at ss_cold and 0.10% at ss_hot, and tune gives 2.14 GHz at ``vctrl_hi`` at ss_hot (extracted core,
+  first-cut converter, commit f47418d). The start-up bench keeps its
+  supply ramp from 0 and needs no ``.ic``.
+
+Frequency read at the clock buffer
+  The tune bench reads its frequencies at the output of the ``sg13g2_buf_8`` and prints the least
+  swing of clk_out at each end beside them. A converter that cannot follow the ring can leave clk_out
+  crossing vdd/2 with too little swing to switch the buffer, and a frequency read at clk_out then
+  reports a clock that never leaves the buffer.
+
+Extracted core with merged fingers
+  Magic extracts every finger as a device of its own, 284 in ``vco_core`` against 35 when the fingers
+  of each device are merged. The kit's model takes a multi-finger device as one instance with ``ng``
+  fingers, as the schematic and the kit's own LVS netlists write it, so ``make pex`` runs
+  ``signoff extract`` and merges the parallel fingers of its netlist into such instances
+  (``layout/merge_fingers.py``), keeping every extracted capacitor. ``signoff/vco.toml`` simulates that
+  netlist (its ``extracted`` key), and ``signoff/vco_core.toml`` keeps Magic's netlist as it is. The
+  tune bench at ss_cold takes 37 s on the merged netlist against 140 s on the finger-by-finger one,
+  which would put CI over its CPU budget. The two descriptions differ. PSP gives a finger described
+  on its own about 0.15 fF more gate capacitance than the same finger inside an ``ng`` instance (a
+  diode-connected 8/0.13 um load at ss_cold, 4.71 against 4.10 fF at 1 GHz, the same with every
+  junction area removed), and the top frequency at ss_cold reads 2.093 GHz merged against 1.914 GHz
+  finger by finger (tune bench, commit c9bf056). The frequency range of
+  the drawn core is therefore signed off on Magic's own netlist in ``signoff/vco_core.toml``, the lower
+  of the two, and the other rows on the merged one.
+
 Design failures
 ---------------
 
