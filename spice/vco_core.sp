@@ -10,15 +10,6 @@ xstage4 vdd vss ph2p ph2n ph3p ph3n vbp vbn vco_delay
 * Input held fully switched, so rep is the low level that every stage reaches.
 xreplica vdd vss vdd vbp rephigh rep vbp vbn vco_delay
 
-* CONVERTER INPUT COPIES
-* Stage 4 drives vco_d2s. These copy its input pair on stages 1 to 3 so that every stage sees the same load.
-xcopy0p vss ph0p vss vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcopy0n vss ph0n vss vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcopy1p vss ph1p vss vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcopy1n vss ph1n vss vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcopy2p vss ph2p vss vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcopy2n vss ph2n vss vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
 * WIRE LOADS
 * Estimates for a row of five cells about 60 um long, at 0.12 fF/um on Metal2.
 xw0p ph0p vss cparasitic c=3f

@@ -1,7 +1,7 @@
 .subckt vco_delay vdd vss inp inn outp outn vbp vbn
 
 * TAIL
-xtail tail vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ wide for a low Vdsat at ss_hot, long for output resistance
+xtail tail vbn vss vss sg13_lv_nmos w=64u l=0.5u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u $ wide for a low Vdsat at ss_hot, long for output resistance
 
 * PAIR
 xinp outn inp tail vss sg13_lv_nmos w=3u l=0.2u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u $ 0.2 um drops Vt by 0.1 V at ss_cold, for crossing headroom
