@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all tuning test check signoff crossings lock clean
+.PHONY: all tuning test check signoff crossings duty-mismatch lock clean
 
 all: tuning
 
@@ -26,6 +26,16 @@ CROSSING_BENCH ?= startup
 CROSSING_CORNER ?= ff_hot_rwcs
 crossings:
 	signoff sim benches/crossings.toml $(CROSSING_BENCH) --corner $(CROSSING_CORNER)
+
+# Duty cycle under mismatch at ss_cold and ff_hot, outside CI, two runs at a time (about 80 minutes)
+MISMATCH_SAMPLES ?= 30
+MISMATCH_OUT := build/signoff/duty_mismatch
+duty-mismatch:
+	-signoff sim benches/mismatch.toml duty --corner ss_cold,ff_hot --samples $(MISMATCH_SAMPLES) -j 2 --out $(MISMATCH_OUT)
+	$(PYTHON) benches/mismatch.py $(MISMATCH_OUT)/spec/duty \
+		"duty bench, $(MISMATCH_SAMPLES) samples a corner, commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches signoff || echo ' with local changes')" \
+		> doc/duty_mismatch.txt
+	cat doc/duty_mismatch.txt
 
 lock:
 	signoff lock
