@@ -27,14 +27,16 @@ CROSSING_CORNER ?= ff_hot_rwcs
 crossings:
 	signoff sim benches/crossings.toml $(CROSSING_BENCH) --corner $(CROSSING_CORNER)
 
-# Duty cycle under mismatch at ss_cold and ff_hot, outside CI, two runs at a time (about 80 minutes)
+# Duty cycle under mismatch at ss_cold and ff_hot, outside CI, one run a corner at a time
 MISMATCH_SAMPLES ?= 30
 MISMATCH_OUT := build/signoff/duty_mismatch
 duty-mismatch:
-	-signoff sim benches/mismatch.toml duty --corner ss_cold,ff_hot --samples $(MISMATCH_SAMPLES) -j 2 --out $(MISMATCH_OUT)
-	$(PYTHON) benches/mismatch.py $(MISMATCH_OUT)/spec/duty \
+	-signoff sim benches/mismatch.toml duty_sampled --corner ss_cold --samples $(MISMATCH_SAMPLES) -j 1 --out $(MISMATCH_OUT)_ss_cold & \
+	signoff sim benches/mismatch.toml duty_sampled --corner ff_hot --samples $(MISMATCH_SAMPLES) -j 1 --out $(MISMATCH_OUT)_ff_hot; \
+	wait
+	$(PYTHON) benches/mismatch.py \
 		"duty bench, $(MISMATCH_SAMPLES) samples a corner, commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches signoff || echo ' with local changes')" \
-		> doc/duty_mismatch.txt
+		$(MISMATCH_OUT)_ss_cold/spec/duty_sampled $(MISMATCH_OUT)_ff_hot/spec/duty_sampled > doc/duty_mismatch.txt
 	cat doc/duty_mismatch.txt
 
 lock:

@@ -34,16 +34,18 @@ def read_sample(folder):
     return {}, reasons[-1] if reasons else "no duty_pct printed"
 
 
-def collect(root):
-    """Samples under root (the duty bench's folder of a sampled run), sorted by corner and number."""
+def collect(*roots):
+    """Samples under the roots (each the bench folder of a sampled run), sorted by corner and number."""
     rows = []
-    for folder in Path(root).iterdir() if Path(root).is_dir() else ():
-        match = SAMPLE.match(folder.name)
-        if folder.is_dir() and match:
+    for root in roots:
+        found = [folder for folder in Path(root).iterdir() if folder.is_dir() and SAMPLE.match(folder.name)] \
+            if Path(root).is_dir() else []
+        if not found:
+            raise RecordError(f"{root}: no sample folders")
+        for folder in found:
+            match = SAMPLE.match(folder.name)
             figures, note = read_sample(folder)
             rows.append((match["corner"], int(match["number"]), figures, note))
-    if not rows:
-        raise RecordError(f"{root}: no sample folders")
     return sorted(rows, key=lambda row: (row[0], row[1]))
 
 
@@ -80,15 +82,15 @@ def record(rows, run):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: mismatch.py DUTY_RUN_FOLDER RUN_LABEL", file=sys.stderr)
+    if len(argv) < 3:
+        print("usage: mismatch.py RUN_LABEL BENCH_FOLDER...", file=sys.stderr)
         return 2
     try:
-        rows = collect(argv[1])
+        rows = collect(*argv[2:])
     except RecordError as error:
         print(f"mismatch.py: {error}", file=sys.stderr)
         return 1
-    sys.stdout.write(record(rows, argv[2]))
+    sys.stdout.write(record(rows, argv[1]))
     return 0
 
 

@@ -32,6 +32,14 @@ def test_summary_takes_least_and_greatest_in_either_order():
     assert mismatch.summary(rows, "ff_hot")["outside"] == 1
 
 
+def test_folders_of_both_corners_add_up(tmp_path):
+    other = tmp_path / "tt_sample_4"
+    other.mkdir()
+    (other / "command.log").write_text("duty_pct = 49.5\n")
+    rows = mismatch.collect(CASES / "mismatch", tmp_path)
+    assert len(rows) == 7 and rows[-1][:2] == ("tt", 4)
+
+
 def test_record_keeps_failures():
     text = mismatch.record(mismatch.collect(CASES / "mismatch"), "commit 0000000")
     assert "commit 0000000" in text.splitlines()[0]
@@ -50,4 +58,4 @@ def test_missing_or_garbled_input_fails(tmp_path):
     (sample / "command.log").write_text((CASES / "garbled_command.log").read_text())
     figures, note = mismatch.read_sample(sample)
     assert figures == {} and "garbled" in note
-    assert mismatch.main(["mismatch.py", str(tmp_path / "absent"), "label"]) == 1
+    assert mismatch.main(["mismatch.py", "label", str(CASES / "mismatch"), str(tmp_path / "absent")]) == 1
