@@ -109,6 +109,10 @@ def figures(folder):
                 found[f"peak_gain_{loop}_{control}"] = peak.args[0]
                 missing.append(f"{loop} loop at {control} control: gain below 0 dB at every frequency, peak {peak.args[0]:.3g}")
                 continue
+            except MeasureError as error:
+                # The file was read, so this is the loop's own shape, for example positive feedback
+                missing.append(f"{loop} loop at {control} control: {error}")
+                continue
             found[f"pm_{loop}_{control}_deg"] = margin
             found[f"f_unity_{loop}_{control}_mhz"] = crossover / 1e6
             found[f"gain_{loop}_{control}_db"] = values["gain_db"][0]

@@ -38,10 +38,46 @@ Changes to the architecture
 ---------------------------
 
 One-polarity converter
-  The converter is a self-biased NMOS-input amplifier with a PMOS mirror load and a tail gated by the
-  mirror node, followed by an inverter whose P/N ratio trims the duty cycle. The complementary
-  self-biased form has no bias point at the slow corners, because Vtn + \|Vtp\| reaches 1.08 V at 27 C
-  and more in the cold, and its PMOS half is off at the ring's high common mode.
+  The converter's amplifier is a self-biased NMOS-input stage with a PMOS mirror load and a tail gated
+  by the mirror node. The complementary self-biased form has no bias point at the slow corners, because
+  Vtn + \|Vtp\| reaches 1.08 V at 27 C and more in the cold, and its PMOS half is off at the ring's high
+  common mode.
+
+AC-coupled converter inverter
+  The first cut trimmed the duty cycle with the P/N ratio of an inverter on the amplifier output. That
+  held at the corners but not under mismatch, because the amplifier's mean level moves against the
+  inverter's threshold by tens of millivolts (eight samples at ss_cold spread from 47.0 to 60.4%). The
+  amplifier now drives a self-biased inverter through a 54 fF ``cap_cmim``, and a 50 kOhm ``rhigh``
+  from that inverter's output to its input holds the input at the inverter's own trip point. The
+  amplifier's mean level never reaches a threshold, and the inverter switches where the coupled
+  waveform crosses its own average. An output inverter drives clk_out and the buffer.
+
+  We chose this form over the other candidates for these reasons:
+
+  * It needs no second threshold to match and no reference, and it adds no static current while the
+    ring runs.
+  * A duty loop taken from clk_out around the whole inverter chain sees the product of three inverter
+    gains at its trip point. Keeping that loop stable while the ring is still, and still settling inside
+    the 30 ns of a duty run, did not look feasible, so it was not built.
+  * Opposite-polarity converters with cross-coupled inverters were not built either. Each half still
+    compares an amplifier's mean level with an inverter threshold, so the pair averages two offsets that
+    are independent under mismatch and narrows their spread by about the square root of 2 only.
+  * ``rhigh`` has 5.2 times the sheet resistance of ``rppd``, so 50 kOhm is 17 um long at 0.5 um and
+    carries about 2 fF in the kit's model. The capacitance of a 200 kOhm ``rppd`` across the inverter is
+    what collapsed clk_out in the short run of review case R3.
+  * The gate node settles with about 3 ns. In the last run of the duty bench (schematic, commit
+    97857f6), the duty over 5 ns windows from 5 ns on stays within 0.1% of the figure, at ss_cold and at
+    ff_hot.
+
+  The output inverter's P/N ratio is 2.4 against 1.7 in the first inverter. Its trip point then sits
+  above the mean of the first inverter's output, which takes back about 1.5% of high time that the first
+  inverter adds at ss_cold. This offset acts on a swing of about 0.7 V, so it moves the duty far less
+  than the first cut's trim did, but it depends on the amplifier's swing (see the design failures).
+
+  While the ring is still, the first inverter rests at its trip point and clk_out sits between the
+  rails, at 0.69 V (ss_cold) and 1.04 V (ff_hot) at the DC point of the duty bench. The buffer sees no
+  logic level until the ring starts. No keeper was added, because a static offset large enough to set an
+  idle level would move the running duty by a similar share.
 
 One-way control mirror
   The control current is the difference between the degenerated control NMOS and a matched copy at an

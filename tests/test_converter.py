@@ -94,11 +94,17 @@ def test_positive_feedback_is_not_a_margin(tmp_path):
     write_all(tmp_path, [(30, 1e7, 1e10)] * 3, [(20, 1e7, 1e11)] * 3)
     gain_db, phase_deg = two_pole(30, 1e7, 1e10)
     write(tmp_path / "bias_mid.dat", gain_db, phase_deg - 180)
-    try:
-        found = converter.figures(tmp_path)
-    except MeasureError:
-        return
-    assert found["pm_bias_mid_deg"] < 55 and found["pm_deg"] < 55
+    found = converter.figures(tmp_path)
+    assert found.get("pm_bias_mid_deg", 0) < 55 and found.get("pm_deg", 0) < 55
+
+
+def test_loop_that_never_falls_through_0_db_gives_no_margin(tmp_path, capsys):
+    write_all(tmp_path, [(30, 1e7, 1e10)] * 3, [(20, 1e7, 1e11)] * 3)
+    write(tmp_path / "inverter_lo.dat", numpy.full(len(FREQUENCY), 6.0), numpy.zeros(len(FREQUENCY)))
+    found = converter.figures(tmp_path)
+    assert "pm_inverter_lo_deg" not in found and "pm_inverter_deg" not in found
+    assert "pm_deg" in found
+    assert "never falls through 0 dB" in capsys.readouterr().out
 
 
 def test_missing_or_garbled_file_fails(tmp_path):

@@ -16,7 +16,8 @@ common mode.
 
 `vco_bias` turns the control voltage into a current and sets the load bias `vbp` through a PMOS diode.
 `vco_ota` sets the tail bias `vbn` so that the replica cell's low level equals `vbp`. `vco_d2s` turns
-stage 4 into a CMOS clock.
+stage 4 into a CMOS clock: a self-biased amplifier, AC-coupled into an inverter held at its own trip point,
+and an output inverter.
 
 ## Ports
 
@@ -74,6 +75,7 @@ Other targets:
 | `make test` | the tests of the measurement and search code |
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
 | `make crossings CROSSING_BENCH=tune CROSSING_CORNER=ff_hot_rwcs` | one bench at a corner crossing of `benches/crossings.toml`, outside CI |
+| `make duty-mismatch` | 30 mismatch samples of the duty bench at ss_cold and at ff_hot (`benches/mismatch.toml`), outside CI, recorded in `doc/duty_mismatch.txt` |
 
 One bench at one corner, while designing: `signoff sim signoff/vco.toml duty --corner ss_cold`.
 
@@ -103,6 +105,7 @@ of 12 aC into stage 1 (near the kT/C noise of a ring node), because ngspice adds
 | power | command | control searched for 1.2 GHz, typical corner | `idd_ma`, mean vdd current over 10 whole periods |
 | replica | deck | DC sweep of vctrl, 30 mismatch samples | `error_mv`, the largest abs(rep - vbp) |
 | stb | deck | loop broken at the OTA input, three controls | `pm_deg`, the least phase margin |
+| converter | command | converter opened at its tail gate and at its first inverter's gates, three controls | `pm_deg` of the self-bias loop, `pm_inverter_deg`, or the peak gain of a loop that never reaches 0 dB |
 | startup | deck | vdd ramps from 0 in 20 ns, both ends of the control range, 250 ns | `t_start_ns`, until ten periods lie within 2% of the final one |
 | operating | deck | DC point at `vctrl_hi`, no row | crossing headroom, converter branch currents |
 | tuning | command | 14 controls, no row | the tuning table of `make` |
