@@ -63,16 +63,69 @@ AC-coupled converter inverter
     compares an amplifier's mean level with an inverter threshold, so the pair averages two offsets that
     are independent under mismatch and narrows their spread by about the square root of 2 only.
   * ``rhigh`` has 5.2 times the sheet resistance of ``rppd``, so 50 kOhm is 17 um long at 0.5 um and
-    carries about 2 fF in the kit's model. The capacitance of a 200 kOhm ``rppd`` across the inverter is
-    what collapsed clk_out in the short run of review case R3.
-  * The gate node settles with about 3 ns. In the last run of the duty bench (schematic, commit
-    97857f6), the duty over 5 ns windows from 5 ns on stays within 0.1% of the figure, at ss_cold and at
-    ff_hot.
+    carries about 2 fF by the kit's model parameters. The capacitance of a 200 kOhm ``rppd`` across the
+    inverter is what collapsed clk_out in the short run of review case R3.
+  * The gate node's time constant is about 3 ns (50 kOhm with about 60 fF). In the last run of the duty
+    bench (schematic, commit 97857f6), the duty over 5 ns windows from 5 ns on stays within 0.1% of the
+    figure, at ss_cold and at ff_hot.
 
   The output inverter's P/N ratio is 2.4 against 1.7 in the first inverter. Its trip point then sits
   above the mean of the first inverter's output, which takes back about 1.5% of high time that the first
   inverter adds at ss_cold. This offset acts on a swing of about 0.7 V, so it moves the duty far less
   than the first cut's trim did, but it depends on the amplifier's swing (see the design failures).
+
+  The converter on the revised ring (converter copies removed, 64/0.5 um tails) gave these figures on
+  the schematic, from ``signoff sim`` runs of each bench at each corner on the circuit of commit
+  97857f6:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - tt
+       - ss_cold
+       - ss_hot
+       - ff_cold
+       - ff_hot
+     * - Duty at 1.6 GHz, duty bench (%)
+       - 50.19
+       - 50.21
+       - no figure
+       - 49.60
+       - 49.46
+     * - Least clk_out swing at ``vctrl_mid``, clock bench (% of VDD)
+       - 106.0
+       - 108.8
+       - 105.9
+       - 105.0
+       - 102.2
+     * - Start-up, startup bench (ns)
+       - 130.5
+       - 136.3
+       - SSH_START
+       - FFC_START
+       - 91.5
+     * - Self-bias loop, least margin or peak gain, converter bench
+       - peak 0.87
+       - 146 deg, peak 0.994 at mid control
+       - peak 0.61
+       - peak 0.93
+       - peak 0.43
+     * - Inverter loop margin, converter bench (deg)
+       - 81.9
+       - 98.7
+       - 92.8
+       - 76.1
+       - 82.6
+
+  At ss_hot the ring does not oscillate at ``vctrl_hi`` with the 64/0.5 um tails (``ph3p`` and ``ph3n``
+  rest at 0.58 V, and the same happens with the first-cut converter), so the duty search has no bracket
+  there. The top frequency at ss_cold is 2.0351 GHz in the tune bench. In the duty bench's run at
+  ``vctrl_hi`` at ss_cold it is 2.0355 GHz, against 2.0377 GHz with the first-cut converter on the same
+  ring, so the converter's input load on stage 4 costs 0.1%. The power bench gives 0.870 mA for the
+  whole VCO at 1.2 GHz at tt. Of that, the converter draws about 281 uA (amplifier 212 uA, each inverter
+  about 35 uA, read from device currents in a 30 ns transient at the same control), over its share of
+  0.25 mA.
 
   While the ring is still, the first inverter rests at its trip point and clk_out sits between the
   rails, at 0.69 V (ss_cold) and 1.04 V (ff_hot) at the DC point of the duty bench. The buffer sees no
@@ -153,3 +206,39 @@ Duty cycle at ss_cold
   The converter's duty cycle at 1.6 GHz spans 47.6% (ss_hot) to 52.9% (ss_cold) over the corners in the
   CI run of commit a46aaac, with ss_cold 0.06% inside the limit. The inverter's P/N ratio trims the middle of that spread, not its width, so a wider margin
   needs the converter's corner spread reduced.
+
+Converter inverter alone on clk_out
+  The first AC-coupled version had the self-biased inverter (1.7/1 um) drive clk_out directly. At
+  ss_cold, clk_out swung from 0.20 to 0.84 V only, and the duty was 52.3% at ss_cold and 52.2% at ff_hot
+  while the inverter's input crossed its own mean at 50.1% and 47.3% of the period. These figures are
+  from a probe deck at each corner's 1.6 GHz control on the circuit before commit 97857f6, not kept. The
+  inverter was doubled and an output inverter added, whose trip point trims the rest.
+
+Narrower converter tail
+  To bring the converter inside its 0.25 mA share, the amplifier tail was narrowed from 16 to 10 um.
+  That cut the amplifier current at 1.2 GHz at tt from 212 to 169 uA, but the smaller swing at the first
+  inverter's output made the output inverter's offset count more, and the duty at ss_cold moved from
+  50.2 to 51.9% (same probe deck). The tail stays at 16 um.
+
+Self-bias loop gain near unity
+  Broken at the tail gate, the converter's self-bias loop has a gain of 0.13 to 0.93 at every control
+  at tt, ss_hot, ff_cold and ff_hot, and 0.994 to 1.14 at ss_cold (converter bench, commit 97857f6). The
+  tail runs close to triode, so its transconductance is small against the diode's. A loop whose gain
+  never reaches 0 dB is stable, but it has no crossover and so no phase margin, and the bench prints its
+  peak gain in place of one. The row ``pm_converter`` stays open. A loop gain above unity at every corner
+  would need a tail with more transconductance for its current, or a weaker diode.
+
+Ring lost under mismatch at ss_cold
+  In the duty mismatch run at ss_cold (``make duty-mismatch``, commit 97857f6), seven of the first eight
+  samples gave no duty figure. One search did not settle within 0.5% in its four runs. In the others the
+  ring did not oscillate at ``vctrl_hi`` or at a control inside the range, and clk_out rested at the
+  converter's idle level. In sample 3 at ``vctrl_hi`` the DC point has ``ph3p`` at 1.069 V and ``ph3n``
+  at 1.065 V while ``vbn`` (0.474 V) and the replica error are normal, so the ring itself sits in a
+  latched DC state, which the converter cannot cause because it loads stage 4 with gates only. The
+  ss_cold run was stopped there and is left for the ring revision.
+
+Partial clk_out swing at the top at ss_cold
+  Under mismatch at ss_cold and ``vctrl_hi`` (about 2 GHz), clk_out swings only from 0.30 to 1.10 V in
+  the samples where the ring runs (probe deck, samples 1 and 2). It still crosses VDD/2, so the
+  frequency is read, but the converter has little speed margin at the top of the range at ss_cold.
+
