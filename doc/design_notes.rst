@@ -121,7 +121,8 @@ AC-coupled converter inverter
   At ss_hot and ``vctrl_hi`` with the 64/0.5 um tails, the ring does not start from the DC point that
   the duty and tune benches begin at (``ph3p`` and ``ph3n`` rest at 0.58 V, and the same happens with
   the first-cut converter), so the duty search has no bracket there. From the supply ramp of the
-  startup bench it starts in 82.6 ns at the same control, so the balanced point itself is stable there. The top frequency at ss_cold is 2.0351 GHz in the tune bench. In the duty bench's run at
+  startup bench it starts in 82.6 ns at the same control. The balanced point is therefore stable there
+  besides the oscillation, and a transient that begins at it stays there. The top frequency at ss_cold is 2.0351 GHz in the tune bench. In the duty bench's run at
   ``vctrl_hi`` at ss_cold it is 2.0355 GHz, against 2.0377 GHz with the first-cut converter on the same
   ring, so the converter's input load on stage 4 costs 0.1%. The power bench gives 0.870 mA for the
   whole VCO at 1.2 GHz at tt. Of that, the converter draws about 281 uA (amplifier 212 uA, each inverter
