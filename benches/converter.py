@@ -92,21 +92,53 @@ def margins(frequency, gain_db, phase_deg):
     return phase_margin(frequency, gain_db, phase_deg)
 
 
+def least_return(gain_db, phase_deg):
+    """Least |1 + T| over the sweep, the distance of the loop gain from the critical point."""
+    gain = 10 ** (numpy.asarray(gain_db, dtype=float) / 20)
+    phase = numpy.radians(numpy.asarray(phase_deg, dtype=float))
+    distance = abs(1 + gain * numpy.exp(1j * phase))
+    if not len(distance) or not numpy.all(numpy.isfinite(distance)):
+        raise MeasureError("loop gain has no finite points")
+    return distance.min()
+
+
+def gain_margin(frequency, gain_db, phase_deg):
+    """(margin in dB, frequency) where the phase of T first falls through -180 degrees, or None if it never does."""
+    gain_db, phase_deg = numpy.asarray(gain_db, dtype=float), numpy.asarray(phase_deg, dtype=float)
+    falls = numpy.nonzero((phase_deg[:-1] > -180) & (phase_deg[1:] <= -180))[0]
+    if not len(falls):
+        return None
+    index = falls[0]
+    share = (phase_deg[index] + 180) / (phase_deg[index] - phase_deg[index + 1])
+    gain = gain_db[index] + share * (gain_db[index + 1] - gain_db[index])
+    crossing = 10 ** (numpy.log10(frequency[index]) + share * (numpy.log10(frequency[index + 1]) - numpy.log10(frequency[index])))
+    return -gain, crossing
+
+
 def figures(folder):
     """Figures of both loops from the wrdata files in folder.
 
     pm_deg is the self-bias loop's least margin over the three controls, and is left out when any control
-    gives none, so the row cannot pass on a part of the sweep.
+    gives none, so the row cannot pass on a part of the sweep. A loop that stays below 0 dB gets its peak gain
+    and, where its phase reaches -180 degrees, its gain margin. Every loop gets its least |1 + T|.
     """
-    found, missing = {}, []
+    found, missing, returns = {}, [], {}
     for loop in LOOPS:
         least = []
         for control in CONTROLS:
             frequency, values = read_wrdata(Path(folder) / f"{loop}_{control}.dat", ("gain_db", "phase_deg"))
+            found[f"return_{loop}_{control}"] = least_return(values["gain_db"], values["phase_deg"])
+            returns.setdefault(loop, []).append(found[f"return_{loop}_{control}"])
             try:
                 margin, crossover = margins(frequency, values["gain_db"], values["phase_deg"])
             except NoCrossover as peak:
                 found[f"peak_gain_{loop}_{control}"] = peak.args[0]
+                below = gain_margin(frequency, values["gain_db"], values["phase_deg"])
+                if below is None:
+                    missing.append(f"{loop} loop at {control} control: phase never reaches -180 degrees, so no gain margin")
+                else:
+                    found[f"gm_{loop}_{control}_db"] = below[0]
+                    found[f"f_180_{loop}_{control}_mhz"] = below[1] / 1e6
                 missing.append(f"{loop} loop at {control} control: gain below 0 dB at every frequency, peak {peak.args[0]:.3g}")
                 continue
             except MeasureError as error:
@@ -119,6 +151,7 @@ def figures(folder):
             least.append(margin)
         if len(least) == len(CONTROLS):
             found["pm_deg" if loop == "bias" else f"pm_{loop}_deg"] = min(least)
+        found[f"least_return_{loop}"] = min(returns[loop])
     for line in missing:
         print(f"# converter: no margin, {line}")
     return found

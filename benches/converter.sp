@@ -22,7 +22,7 @@ xwrep rep 0 cparasitic c=4f
 xwph3p ph3p 0 cparasitic c=3f
 xwph3n ph3n 0 cparasitic c=3f
 xwclk clk_out 0 cparasitic c=5f
-.param vctrl={vctrl_lo}
+.param vctrl={vctrl_lo} vdd_start={vdd} t_ramp=1
 .csparam vctrl_mid={vctrl_mid}
 .csparam vctrl_hi={vctrl_hi}
 

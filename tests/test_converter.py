@@ -116,3 +116,38 @@ def test_missing_or_garbled_file_fails(tmp_path):
     (tmp_path / "bias_lo.dat").write_text("1e3 nan 1e3 0\n1e4 1 1e4 0\n")
     with pytest.raises(MeasureError):
         converter.figures(tmp_path)
+
+
+def three_pole(gain, pole):
+    response = gain / (1 + 1j * FREQUENCY / pole) ** 3
+    return 20 * numpy.log10(abs(response)), numpy.degrees(numpy.unwrap(numpy.angle(response)))
+
+
+def test_loop_below_0_db_gives_its_gain_margin(tmp_path, capsys):
+    write_all(tmp_path, [(0.5, 1e7, 1e10)] * 3, [(20, 1e7, 1e11)] * 3)
+    write(tmp_path / "bias_mid.dat", *three_pole(0.5, 1e8))
+    found = converter.figures(tmp_path)
+    # Three equal poles reach -180 degrees at sqrt(3) times the pole, where the gain has fallen by 8
+    assert found["gm_bias_mid_db"] == pytest.approx(20 * numpy.log10(16), abs=0.1)
+    assert found["f_180_bias_mid_mhz"] == pytest.approx(173.2, rel=0.02)
+    assert "gm_bias_lo_db" not in found
+    assert "phase never reaches -180 degrees" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("worst", [0, 2])
+def test_least_return_is_the_least_over_the_controls(tmp_path, worst):
+    write_all(tmp_path, [(30, 1e7, 1e10)] * 3, [(20, 1e7, 1e11)] * 3)
+    flat = numpy.full(len(FREQUENCY), 20 * numpy.log10(0.5))
+    for index, control in enumerate(converter.CONTROLS):
+        write(tmp_path / f"bias_{control}.dat", flat, numpy.full(len(FREQUENCY), -150.0 if index == worst else 0.0))
+    found = converter.figures(tmp_path)
+    # |1 + 0.5 exp(-j 150 deg)| against 1.5 at 0 degrees
+    assert found["least_return_bias"] == pytest.approx(abs(1 + 0.5 * numpy.exp(-1j * numpy.radians(150))), rel=1e-3)
+    assert found[f"return_bias_{converter.CONTROLS[2 - worst]}"] == pytest.approx(1.5, rel=1e-3)
+
+
+def test_least_return_of_a_garbled_loop_fails():
+    with pytest.raises(MeasureError):
+        converter.least_return([0.0, float("nan")], [0.0, 0.0])
+    with pytest.raises(MeasureError):
+        converter.least_return([], [])
