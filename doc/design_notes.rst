@@ -69,10 +69,11 @@ AC-coupled converter inverter
     bench (schematic, commit 97857f6), the duty over 5 ns windows from 5 ns on stays within 0.1% of the
     figure, at ss_cold and at ff_hot.
 
-  The output inverter's P/N ratio is 2.4 against 1.7 in the first inverter. Its trip point then sits
-  above the mean of the first inverter's output, which takes back about 1.5% of high time that the first
-  inverter adds at ss_cold. This offset acts on a swing of about 0.7 V, so it moves the duty far less
-  than the first cut's trim did, but it depends on the amplifier's swing (see the design failures).
+  The output inverter's P/N ratio was 2.4 against 1.7 in the first inverter, and is 2.0 since the tail
+  gate was filtered (below). Its trip point sits above the mean of the first inverter's output, which
+  gives back the high time that the mirror's delay takes from the amplifier's rising edge. This offset
+  acts on a nearly full swing, so it moves the duty far less than the first cut's trim did, but it
+  depends on the amplifier's swing (see the design failures).
 
   The converter on the revised ring (converter copies removed, 64/0.5 um tails) gave these figures on
   the schematic, from ``signoff sim`` runs of each bench at each corner on the circuit of commit
@@ -133,6 +134,147 @@ AC-coupled converter inverter
   rails, at 0.69 V (ss_cold) and 1.04 V (ff_hot) at the DC point of the duty bench. The buffer sees no
   logic level until the ring starts. No keeper was added, because a static offset large enough to set an
   idle level would move the running duty by a similar share.
+
+Filtered converter tail
+  The converter's tail gate first sat on the diode node. At ss_cold and ``vctrl_hi`` (ring at 2.09 GHz)
+  the amplifier output then swung from 0.22 to 0.75 V only, the first inverter's output from 0.29 to
+  0.85 V, and the buffer missed edges. Two causes added up. The tail's gate loaded the mirror node, so
+  the mirror side lagged the ring, and the self-bias left the amplifier little current at 1.08 V in the
+  cold. The tail gate now takes the diode node through a 20 kOhm ``rhigh``, and the tail's own gate
+  capacitance filters it. The mirror node carries only the two PMOS gates, and the tail current no
+  longer follows the signal. The tail was widened from 16 to 48 um at 0.5 um for current, and the
+  diode and mirror from 4 to 8 um, because a wider diode outgrows the fixed load on the mirror node.
+
+  We tried these steps in a probe deck of the whole VCO (extracted core, 2 ps step, figures over the last
+  5 ns of a 12 ns run at the top and of a 20 ns run at 1.6 GHz, not kept). The top is ``vctrl_hi`` at
+  ss_cold. The duty is that of clk_out at the controls that the duty bench found for 1.6 GHz (0.652 V at
+  ss_cold, 0.380 V at ff_hot).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Converter
+       - ``amp`` at the top (V)
+       - ``sharp`` at the top (V)
+       - Duty ss_cold (%)
+       - Duty ff_hot (%)
+     * - First version, 16 um tail on the diode node
+       - 0.22 to 0.75
+       - 0.29 to 0.85
+       - 50.01
+       - 49.57
+     * - Tail gate filtered, 16 um
+       - 0.19 to 0.85
+       - 0.19 to 0.95
+       - 52.58
+       - 49.23
+     * - Tail on the diode node, 32 um
+       - 0.28 to 0.87
+       - 0.23 to 0.87
+       - 48.94
+       - 49.50
+     * - Tail gate filtered, 32 um
+       - 0.13 to 0.93
+       - 0.04 to 1.04
+       - 52.15
+       - 48.89
+     * - Tail gate filtered, 48 um
+       - 0.10 to 0.97
+       - 0.00 to 1.07
+       - 51.88
+       - 48.78
+     * - Same, 8 um diode and mirror, 4 um output PMOS (kept)
+       - see below
+       - see below
+       - 50.70
+       - 49.26
+
+  The filter alone gave most of the swing, and the wider tail the rest. The filter also moved the duty
+  at ss_cold up by about 2.5%, which the wider mirror and the smaller output PMOS take back (see the
+  design failures). Driven on its own by two opposite sines through 4 kOhm with 10 fF at each input
+  (0.37 to 1.04 V at the source, ss_cold, probe deck, not kept), the kept converter passes a full clock
+  through the buffer at 2.2 and 2.6 GHz, reaches 0.07 to 1.14 V at the buffer at 3.0 GHz and stops at
+  3.4 GHz. The first version already stopped at 2.2 GHz in that deck. At ss_hot the kept converter
+  passes 2.6 and 3.0 GHz there.
+
+  The kept converter gave these figures, each from ``signoff sim signoff/vco.toml`` at the named corner
+  on the circuit of commit ee646a1 with the extracted core:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - tt
+       - ss_cold
+       - ss_hot
+       - ff_cold
+       - ff_hot
+     * - ``f_hi_ghz``, tune bench, read at the buffer
+       - 2.7329
+       - 2.0824
+       - 2.2372
+       - 3.0594
+       - 3.0365
+     * - ``f_lo_ghz``, tune bench
+       - 0.3335
+       - 0.2436
+       - 0.3439
+       - 0.4083
+       - 0.6375
+     * - clk_out swing at ``vctrl_hi``, tune bench (% of VDD)
+       - 107.79
+       - 111.81
+       - 107.58
+       - 106.33
+       - 103.12
+     * - Duty at 1.6 GHz, duty bench (%)
+       - 50.25
+       - 50.85
+       - 50.72
+       - 49.36
+       - 49.26
+     * - Least clk_out swing at ``vctrl_mid``, clock bench (% of VDD)
+       - not run
+       - 112.11
+       - not run
+       - not run
+       - 102.53
+     * - Start-up, startup bench (ns)
+       - not run
+       - 179.29
+       - not run
+       - not run
+       - not run
+     * - Self-bias loop peak gain at low, mid and high control, converter bench
+       - 0.27, 0.16, 0.13
+       - 0.69, 0.017, 0.0056
+       - 0.22, 0.14, 0.16
+       - 0.20, 0.14, 0.12
+       - 0.11, 0.089, 0.078
+     * - Self-bias loop least gain margin, converter bench (dB)
+       - 55.5
+       - 48.7
+       - 50.5
+       - 60.4
+       - 54.0
+     * - Self-bias loop least abs(1 + T), converter bench
+       - 0.997
+       - 0.994
+       - 0.996
+       - 0.998
+       - 0.997
+     * - Inverter loop least margin, converter bench (deg)
+       - 77.9
+       - 89.8
+       - 87.8
+       - 73.7
+       - 79.5
+
+  In the tune bench at ``vctrl_hi`` the buffer output swings from -0.05 to 1.14 V at ss_cold and from
+  -0.03 to 1.36 V at ff_hot. With best-case resistors at ss_cold (``ss_cold_rbcs`` in
+  ``benches/crossings.toml``, tune bench, same commit) the top is 2.1819 GHz and the bottom 0.2510 GHz,
+  with a full swing at the buffer. The power bench gives 1.08 mA for the whole VCO at 1.2 GHz at tt,
+  against 0.870 mA with the first version, so the converter takes about 0.21 mA more there.
 
 One-way control mirror
   The control current is the difference between the degenerated control NMOS and a matched copy at an
@@ -405,12 +547,37 @@ Narrower converter tail
   50.2 to 51.9% (same probe deck). The tail stays at 16 um.
 
 Self-bias loop gain near unity
-  Broken at the tail gate, the converter's self-bias loop has a gain of 0.13 to 0.93 at every control
+  Broken at the tail gate, the converter's self-bias loop had a gain of 0.13 to 0.93 at every control
   at tt, ss_hot, ff_cold and ff_hot, and 0.994 to 1.14 at ss_cold (converter bench, commit 97857f6). The
   tail runs close to triode, so its transconductance is small against the diode's. A loop whose gain
   never reaches 0 dB is stable, but it has no crossover and so no phase margin, and the bench prints its
-  peak gain in place of one. The row ``pm_converter`` stays open. A loop gain above unity at every corner
-  would need a tail with more transconductance for its current, or a weaker diode.
+  peak gain in place of one. The row ``pm_converter`` stays open.
+
+  With the filtered 48 um tail the peak gain fell to 0.0056 to 0.69 (converter bench, commit ee646a1),
+  and the bench now prints the gain margin and the least abs(1 + T) of such a loop (48.7 dB and 0.994 at
+  the worst corner, ss_cold). A gain above unity cannot be had at every control in this form, because
+  the loop is measured at the ring's still, balanced point. At ss_cold that point lies at 0.75, 0.54 and
+  0.49 V at the low, mid and high control, where the converter's tail has 62, 3.3 and 1.2 mV across it
+  (DC operating point of the same deck). With 0.5 V on both inputs the pair is nearly off, so no
+  tail width or diode size gives the loop gain there. A wider tail also lowers the gain in triode, since
+  it drops the tail's share of the headroom further.
+
+Converter bench without the supply parameters
+  The converter bench failed at every corner with "Undefined parameter [vdd_start]" once the shared
+  sources took the supply ramp from ``vdd_start`` and ``t_ramp``. Its deck now sets both, as the other
+  flat-supply decks do.
+
+Duty moved by the filtered tail
+  With the tail gate filtered, the duty bench gave 52.00% at ss_cold and 48.78% at ff_hot (4 um diode
+  and mirror, 4.8 um output PMOS, working tree before commit ee646a1), against the budget of 48.5 to
+  51.5%. Split by stage in the probe deck, the amplifier's output at ss_cold was high for 49.0% of the
+  period at its own mean and the output inverter added 2.8%, while at ff_hot the amplifier gave 46.3%
+  and the output inverter added 1.6%. The mirror's delay shortens the amplifier's high time, and most at
+  ff_hot. Doubling the diode and mirror to 8 um raised the amplifier's figure at ff_hot to 48.2%, and an
+  output PMOS of 4 um in place of 4.8 um lowered the output inverter's share, for 50.85% at ss_cold and
+  49.26% at ff_hot in the duty bench (commit ee646a1). A larger coupling capacitor (8 or 10 um square) or
+  a longer feedback resistor only slowed the gate node, so that a 20 ns run read the duty before it had
+  settled (47.11% at 20 ns against 51.56% at 40 ns with 10 um, ss_cold), and they were dropped.
 
 Ring lost under mismatch at ss_cold
   In the duty mismatch run at ss_cold (``make duty-mismatch``, commit 97857f6), seven of the first eight
@@ -425,4 +592,6 @@ Partial clk_out swing at the top at ss_cold
   Under mismatch at ss_cold and ``vctrl_hi`` (about 2 GHz), clk_out swings only from 0.30 to 1.10 V in
   the samples where the ring runs (probe deck, samples 1 and 2). It still crosses VDD/2, so the
   frequency is read, but the converter has little speed margin at the top of the range at ss_cold.
+  Without mismatch, the same converter left the buffer output at VDD at ``vctrl_hi`` at ss_cold. The
+  filtered tail (see the changes to the architecture) mends this.
 

@@ -109,7 +109,7 @@ of 12 aC into stage 1 (near the kT/C noise of a ring node), because ngspice adds
 | power | command | control searched for 1.2 GHz, typical corner | `idd_ma`, mean vdd current over 10 whole periods |
 | replica | deck | DC sweep of vctrl, 30 mismatch samples | `error_mv`, the largest abs(rep - vbp) |
 | stb | deck | loop broken at the OTA input, three controls | `pm_deg`, the least phase margin |
-| converter | command | converter opened at its tail gate and at its first inverter's gates, three controls | `pm_deg` of the self-bias loop, `pm_inverter_deg`, or the peak gain of a loop that never reaches 0 dB |
+| converter | command | converter opened at its tail gate and at its first inverter's gates, three controls | `pm_deg` of the self-bias loop, `pm_inverter_deg`, or the peak gain and gain margin of a loop that never reaches 0 dB, and each loop's least abs(1 + T) |
 | startup | deck | vdd ramps from 0 in 20 ns, both ends of the control range, 250 ns | `t_start_ns`, until ten periods lie within 2% of the final one |
 | operating | deck | DC point at `vctrl_hi`, no row | crossing headroom, converter branch currents |
 | tuning | command | 14 controls, no row | the tuning table of `make` |
