@@ -5,8 +5,8 @@ xpairp amp inp tail vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u
 xpairn mirror inn tail vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * MIRROR LOAD
-xdiode mirror mirror vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ wide, so its own gm outgrows the fixed load on the mirror node
-xmirror amp mirror vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ drains inside, so amp carries the smaller junction
+xdiode mirror mirror vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ wide, so its own gm outgrows the fixed load on the mirror node
+xmirror amp mirror vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ drains inside, so amp carries the smaller junction
 
 * TAIL
 * The tail gate takes the diode node's mean through a resistor, with the tail's own gate as the capacitor.
