@@ -143,7 +143,7 @@ Filtered converter tail
   cold. The tail gate now takes the diode node through a 20 kOhm ``rhigh``, and the tail's own gate
   capacitance filters it. The mirror node carries only the two PMOS gates, and the tail current no
   longer follows the signal. The tail was widened from 16 to 48 um at 0.5 um for current, and the
-  diode and mirror from 4 to 8 um, because a wider diode outgrows the fixed load on the mirror node.
+  diode and mirror from 4 to 12 um, because a wider diode outgrows the fixed load on the mirror node.
 
   We tried these steps in a probe deck of the whole VCO (extracted core, 2 ps step, figures over the last
   5 ns of a 12 ns run at the top and of a 20 ns run at 1.6 GHz, not kept). The top is ``vctrl_hi`` at
@@ -183,22 +183,29 @@ Filtered converter tail
        - 0.00 to 1.07
        - 51.88
        - 48.78
-     * - Same, 8 um diode and mirror, 4 um output PMOS (kept)
-       - see below
-       - see below
+     * - Same, 8 um diode and mirror, 4 um output PMOS
+       - not probed
+       - not probed
        - 50.70
        - 49.26
+     * - Same, 12 um diode and mirror (kept)
+       - not probed
+       - not probed
+       - 50.63
+       - 49.85
 
   The filter alone gave most of the swing, and the wider tail the rest. The filter also moved the duty
   at ss_cold up by about 2.5%, which the wider mirror and the smaller output PMOS take back (see the
   design failures). Driven on its own by two opposite sines through 4 kOhm with 10 fF at each input
-  (0.37 to 1.04 V at the source, ss_cold, probe deck, not kept), the kept converter passes a full clock
+  (0.37 to 1.04 V at the source, ss_cold, probe deck, not kept), the 8 um version passes a full clock
   through the buffer at 2.2 and 2.6 GHz, reaches 0.07 to 1.14 V at the buffer at 3.0 GHz and stops at
-  3.4 GHz. The first version already stopped at 2.2 GHz in that deck. At ss_hot the kept converter
-  passes 2.6 and 3.0 GHz there.
+  3.4 GHz. The first version already stopped at 2.2 GHz in that deck. At ss_hot the 8 um version
+  passes 2.6 and 3.0 GHz there. The kept 12 um version passes 2.6 GHz at ss_cold, reaches 0.20 to 1.14 V
+  at the buffer at 3.0 GHz and stops at 3.4 GHz, so it keeps about 25% of speed margin over the top of
+  the range at ss_cold.
 
   The kept converter gave these figures, each from ``signoff sim signoff/vco.toml`` at the named corner
-  on the circuit of commit ee646a1 with the extracted core:
+  on the circuit of commit 1de4abe with the extracted core:
 
   .. list-table::
      :header-rows: 1
@@ -210,71 +217,79 @@ Filtered converter tail
        - ff_cold
        - ff_hot
      * - ``f_hi_ghz``, tune bench, read at the buffer
-       - 2.7329
-       - 2.0824
-       - 2.2372
-       - 3.0594
-       - 3.0365
+       - 2.7368
+       - 2.0833
+       - 2.2398
+       - 3.0645
+       - 3.0419
      * - ``f_lo_ghz``, tune bench
-       - 0.3335
-       - 0.2436
-       - 0.3439
-       - 0.4083
-       - 0.6375
+       - 0.3337
+       - 0.2438
+       - 0.3442
+       - 0.4086
+       - 0.6379
      * - clk_out swing at ``vctrl_hi``, tune bench (% of VDD)
-       - 107.79
-       - 111.81
-       - 107.58
-       - 106.33
-       - 103.12
+       - 107.57
+       - 112.04
+       - 107.36
+       - 106.18
+       - 103.04
      * - Duty at 1.6 GHz, duty bench (%)
-       - 50.25
-       - 50.85
-       - 50.72
-       - 49.36
-       - 49.26
+       - 50.55
+       - 50.76
+       - 50.84
+       - 49.85
+       - 49.85
      * - Least clk_out swing at ``vctrl_mid``, clock bench (% of VDD)
        - not run
-       - 112.11
+       - 112.10
        - not run
        - not run
        - 102.53
      * - Start-up, startup bench (ns)
        - not run
-       - 179.29
+       - 179.25
        - not run
        - not run
        - not run
      * - Self-bias loop peak gain at low, mid and high control, converter bench
-       - 0.27, 0.16, 0.13
-       - 0.69, 0.017, 0.0056
-       - 0.22, 0.14, 0.16
-       - 0.20, 0.14, 0.12
-       - 0.11, 0.089, 0.078
+       - 0.15, 0.098, 0.080
+       - 0.37, 0.013, 0.0045
+       - 0.14, 0.090, 0.11
+       - 0.11, 0.080, 0.068
+       - 0.071, 0.059, 0.052
      * - Self-bias loop least gain margin, converter bench (dB)
-       - 55.5
-       - 48.7
-       - 50.5
-       - 60.4
-       - 54.0
+       - 58.9
+       - 53.3
+       - 53.2
+       - 63.5
+       - 56.0
      * - Self-bias loop least abs(1 + T), converter bench
-       - 0.997
-       - 0.994
-       - 0.996
        - 0.998
        - 0.997
+       - 0.997
+       - 0.999
+       - 0.998
      * - Inverter loop least margin, converter bench (deg)
-       - 77.9
-       - 89.8
-       - 87.8
+       - 77.4
+       - 87.5
+       - 86.9
        - 73.7
-       - 79.5
+       - 79.7
 
   In the tune bench at ``vctrl_hi`` the buffer output swings from -0.05 to 1.14 V at ss_cold and from
   -0.03 to 1.36 V at ff_hot. With best-case resistors at ss_cold (``ss_cold_rbcs`` in
-  ``benches/crossings.toml``, tune bench, same commit) the top is 2.1819 GHz and the bottom 0.2510 GHz,
-  with a full swing at the buffer. The power bench gives 1.08 mA for the whole VCO at 1.2 GHz at tt,
-  against 0.870 mA with the first version, so the converter takes about 0.21 mA more there.
+  ``benches/crossings.toml``, tune bench, same commit) the top is 2.1829 GHz and the bottom 0.2511 GHz,
+  with a full swing at the buffer. The power bench gives 1.115 mA for the whole VCO at 1.2 GHz at tt,
+  against 0.870 mA with the first version, so the converter takes about 0.25 mA more there.
+  Three mismatch samples (duty bench under ``benches/mismatch.toml``, each at its own 1.6 GHz control,
+  same commit) spread from 50.54 to 51.12% at ss_cold and from 48.80 to 50.43% at ff_hot. The 30-sample
+  run of ``make duty-mismatch`` was not made for this circuit.
+  Start-up at ss_cold takes 179.25 ns, against 179.13 ns with the first version of the converter in the
+  same deck (that deck run with the first version's netlist), so the ring and its bias set it. While the ring is still, clk_out still rests between the rails, at 0.62 V at
+  ss_cold and 0.88 V at ff_hot (DC point of the converter bench's deck at ``vctrl_lo``, commit
+  ee646a1), and no keeper
+  was added, for the reason given above.
 
 One-way control mirror
   The control current is the difference between the degenerated control NMOS and a matched copy at an
@@ -553,12 +568,12 @@ Self-bias loop gain near unity
   never reaches 0 dB is stable, but it has no crossover and so no phase margin, and the bench prints its
   peak gain in place of one. The row ``pm_converter`` stays open.
 
-  With the filtered 48 um tail the peak gain fell to 0.0056 to 0.69 (converter bench, commit ee646a1),
-  and the bench now prints the gain margin and the least abs(1 + T) of such a loop (48.7 dB and 0.994 at
-  the worst corner, ss_cold). A gain above unity cannot be had at every control in this form, because
+  With the filtered 48 um tail the peak gain fell to 0.0045 to 0.37 (converter bench, commit 1de4abe),
+  and the bench now prints the gain margin and the least abs(1 + T) of such a loop (at least 53.2 dB and
+  0.997 over the five corners). A gain above unity cannot be had at every control in this form, because
   the loop is measured at the ring's still, balanced point. At ss_cold that point lies at 0.75, 0.54 and
   0.49 V at the low, mid and high control, where the converter's tail has 62, 3.3 and 1.2 mV across it
-  (DC operating point of the same deck). With 0.5 V on both inputs the pair is nearly off, so no
+  (DC operating point of the same deck, commit ee646a1). With 0.5 V on both inputs the pair is nearly off, so no
   tail width or diode size gives the loop gain there. A wider tail also lowers the gain in triode, since
   it drops the tail's share of the headroom further.
 
@@ -575,7 +590,11 @@ Duty moved by the filtered tail
   and the output inverter added 1.6%. The mirror's delay shortens the amplifier's high time, and most at
   ff_hot. Doubling the diode and mirror to 8 um raised the amplifier's figure at ff_hot to 48.2%, and an
   output PMOS of 4 um in place of 4.8 um lowered the output inverter's share, for 50.85% at ss_cold and
-  49.26% at ff_hot in the duty bench (commit ee646a1). A larger coupling capacitor (8 or 10 um square) or
+  49.26% at ff_hot in the duty bench (commit ee646a1). Three mismatch samples of that version (duty
+  bench under ``benches/mismatch.toml``, each at its own 1.6 GHz control) spread from 50.68 to 51.21% at
+  ss_cold and from 48.25 to 49.83% at ff_hot, so sample 1 at ff_hot fell below 48.5%. At 12 um the
+  amplifier's figure at ff_hot rose again, and the duty bench gave 50.76% at ss_cold and 49.85% at ff_hot
+  (commit 1de4abe). A larger coupling capacitor (8 or 10 um square) or
   a longer feedback resistor only slowed the gate node, so that a 20 ns run read the duty before it had
   settled (47.11% at 20 ns against 51.56% at 40 ns with 10 um, ss_cold), and they were dropped.
 
