@@ -114,10 +114,258 @@ Changes to the architecture
 ---------------------------
 
 One-polarity converter
-  The converter is a self-biased NMOS-input amplifier with a PMOS mirror load and a tail gated by the
-  mirror node, followed by an inverter whose P/N ratio trims the duty cycle. The complementary
-  self-biased form has no bias point at the slow corners, because Vtn + \|Vtp\| reaches 1.08 V at 27 C
-  and more in the cold, and its PMOS half is off at the ring's high common mode.
+  The converter's amplifier is a self-biased NMOS-input stage with a PMOS mirror load and a tail gated
+  by the mirror node. The complementary self-biased form has no bias point at the slow corners, because
+  Vtn + \|Vtp\| reaches 1.08 V at 27 C and more in the cold, and its PMOS half is off at the ring's high
+  common mode.
+
+AC-coupled converter inverter
+  The first cut trimmed the duty cycle with the P/N ratio of an inverter on the amplifier output. That
+  held at the corners but not under mismatch, because the amplifier's mean level moves against the
+  inverter's threshold by tens of millivolts (eight samples at ss_cold spread from 47.0 to 60.4%). The
+  amplifier now drives a self-biased inverter through a 54 fF ``cap_cmim``, and a 50 kOhm ``rhigh``
+  from that inverter's output to its input holds the input at the inverter's own trip point. The
+  amplifier's mean level never reaches a threshold, and the inverter switches where the coupled
+  waveform crosses its own average. An output inverter drives clk_out and the buffer.
+
+  We chose this form over the other candidates for these reasons:
+
+  * It needs no second threshold to match and no reference, and it adds no static current while the
+    ring runs.
+  * A duty loop taken from clk_out around the whole inverter chain sees the product of three inverter
+    gains at its trip point. Keeping that loop stable while the ring is still, and still settling inside
+    the 30 ns of a duty run, did not look feasible, so it was not built.
+  * Opposite-polarity converters with cross-coupled inverters were not built either. Each half still
+    compares an amplifier's mean level with an inverter threshold, so the pair averages two offsets that
+    are independent under mismatch and narrows their spread by about the square root of 2 only.
+  * ``rhigh`` has 5.2 times the sheet resistance of ``rppd``, so 50 kOhm is 17 um long at 0.5 um and
+    carries about 2 fF by the kit's model parameters. The capacitance of a 200 kOhm ``rppd`` across the
+    inverter is what collapsed clk_out in the short run of review case R3.
+  * The gate node's time constant is about 3 ns (50 kOhm with about 60 fF). In the last run of the duty
+    bench (schematic, commit 97857f6), the duty over 5 ns windows from 5 ns on stays within 0.1% of the
+    figure, at ss_cold and at ff_hot.
+
+  The output inverter's P/N ratio was 2.4 against 1.7 in the first inverter, and is 2.0 since the tail
+  gate was filtered (below). Its trip point sits above the mean of the first inverter's output, which
+  gives back the high time that the mirror's delay takes from the amplifier's rising edge. This offset
+  acts on a nearly full swing, so it moves the duty far less than the first cut's trim did, but it
+  depends on the amplifier's swing (see the design failures).
+
+  The converter on the revised ring (converter copies removed, 64/0.5 um tails) gave these figures on
+  the schematic, from ``signoff sim`` runs of each bench at each corner on the circuit of commit
+  97857f6:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - tt
+       - ss_cold
+       - ss_hot
+       - ff_cold
+       - ff_hot
+     * - Duty at 1.6 GHz, duty bench (%)
+       - 50.19
+       - 50.21
+       - no figure
+       - 49.60
+       - 49.46
+     * - Least clk_out swing at ``vctrl_mid``, clock bench (% of VDD)
+       - 106.0
+       - 108.8
+       - 105.9
+       - 105.0
+       - 102.2
+     * - Start-up, startup bench (ns)
+       - 130.5
+       - 136.3
+       - 130.5
+       - 122.6
+       - 91.5
+     * - Self-bias loop, least margin or peak gain, converter bench
+       - peak 0.87
+       - 146 deg, peak 0.994 at mid control
+       - peak 0.61
+       - peak 0.93
+       - peak 0.43
+     * - Inverter loop margin, converter bench (deg)
+       - 81.9
+       - 98.7
+       - 92.8
+       - 76.1
+       - 82.6
+
+  At ss_hot and ``vctrl_hi`` with the 64/0.5 um tails, the ring does not start from the DC point that
+  the duty and tune benches begin at (``ph3p`` and ``ph3n`` rest at 0.58 V, and the same happens with
+  the first-cut converter), so the duty search has no bracket there. From the supply ramp of the
+  startup bench it starts in 82.6 ns at the same control. The balanced point is therefore stable there
+  besides the oscillation, and a transient that begins at it stays there. The top frequency at ss_cold is 2.0351 GHz in the tune bench. In the duty bench's run at
+  ``vctrl_hi`` at ss_cold it is 2.0355 GHz, against 2.0377 GHz with the first-cut converter on the same
+  ring, so the converter's input load on stage 4 costs 0.1%. The power bench gives 0.870 mA for the
+  whole VCO at 1.2 GHz at tt. Of that, the converter draws about 281 uA (amplifier 212 uA, each inverter
+  about 35 uA, read from device currents in a 30 ns transient at the same control), over its share of
+  0.25 mA.
+
+  While the ring is still, the first inverter rests at its trip point and clk_out sits between the
+  rails, at 0.69 V (ss_cold) and 1.04 V (ff_hot) at the DC point of the duty bench. The buffer sees no
+  logic level until the ring starts. No keeper was added, because a static offset large enough to set an
+  idle level would move the running duty by a similar share.
+
+Filtered converter tail
+  The converter's tail gate first sat on the diode node. At ss_cold and ``vctrl_hi`` (ring at 2.09 GHz)
+  the amplifier output then swung from 0.22 to 0.75 V only, the first inverter's output from 0.29 to
+  0.85 V, and the buffer missed edges. Two causes added up. The tail's gate loaded the mirror node, so
+  the mirror side lagged the ring, and the self-bias left the amplifier little current at 1.08 V in the
+  cold. The tail gate now takes the diode node through a 20 kOhm ``rhigh``, and the tail's own gate
+  capacitance filters it. The mirror node carries only the two PMOS gates, and the tail current no
+  longer follows the signal. The tail was widened from 16 to 48 um at 0.5 um for current, and the
+  diode and mirror from 4 to 12 um, because a wider diode outgrows the fixed load on the mirror node.
+
+  We tried these steps in a probe deck of the whole VCO (extracted core, 2 ps step, figures over the last
+  5 ns of a 12 ns run at the top and of a 20 ns run at 1.6 GHz, not kept). The top is ``vctrl_hi`` at
+  ss_cold. The duty is that of clk_out at the controls that the duty bench found for 1.6 GHz (0.652 V at
+  ss_cold, 0.380 V at ff_hot).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Converter
+       - ``amp`` at the top (V)
+       - ``sharp`` at the top (V)
+       - Duty ss_cold (%)
+       - Duty ff_hot (%)
+     * - First version, 16 um tail on the diode node
+       - 0.22 to 0.75
+       - 0.29 to 0.85
+       - 50.01
+       - 49.57
+     * - Tail gate filtered, 16 um
+       - 0.19 to 0.85
+       - 0.19 to 0.95
+       - 52.58
+       - 49.23
+     * - Tail on the diode node, 32 um
+       - 0.28 to 0.87
+       - 0.23 to 0.87
+       - 48.94
+       - 49.50
+     * - Tail gate filtered, 32 um
+       - 0.13 to 0.93
+       - 0.04 to 1.04
+       - 52.15
+       - 48.89
+     * - Tail gate filtered, 48 um
+       - 0.10 to 0.97
+       - 0.00 to 1.07
+       - 51.88
+       - 48.78
+     * - Same, 8 um diode and mirror, 4 um output PMOS
+       - not probed
+       - not probed
+       - 50.70
+       - 49.26
+     * - Same, 12 um diode and mirror (kept)
+       - not probed
+       - not probed
+       - 50.63
+       - 49.85
+
+  The filter alone gave most of the swing, and the wider tail the rest. The filter also moved the duty
+  at ss_cold up by about 2.5%, which the wider mirror and the smaller output PMOS take back (see the
+  design failures). Driven on its own by two opposite sines through 4 kOhm with 10 fF at each input
+  (0.37 to 1.04 V at the source, ss_cold, probe deck, not kept), the 8 um version passes a full clock
+  through the buffer at 2.2 and 2.6 GHz, reaches 0.07 to 1.14 V at the buffer at 3.0 GHz and stops at
+  3.4 GHz. The first version already stopped at 2.2 GHz in that deck. At ss_hot the 8 um version
+  passes 2.6 and 3.0 GHz there. The kept 12 um version passes 2.6 GHz at ss_cold, reaches 0.20 to 1.14 V
+  at the buffer at 3.0 GHz and stops at 3.4 GHz, so it keeps about 25% of speed margin over the top of
+  the range at ss_cold.
+
+  The kept converter gave these figures, each from ``signoff sim signoff/vco.toml`` at the named corner
+  on the circuit of commit 1de4abe with the extracted core:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - tt
+       - ss_cold
+       - ss_hot
+       - ff_cold
+       - ff_hot
+     * - ``f_hi_ghz``, tune bench, read at the buffer
+       - 2.7368
+       - 2.0833
+       - 2.2398
+       - 3.0645
+       - 3.0419
+     * - ``f_lo_ghz``, tune bench
+       - 0.3337
+       - 0.2438
+       - 0.3442
+       - 0.4086
+       - 0.6379
+     * - clk_out swing at ``vctrl_hi``, tune bench (% of VDD)
+       - 107.57
+       - 112.04
+       - 107.36
+       - 106.18
+       - 103.04
+     * - Duty at 1.6 GHz, duty bench (%)
+       - 50.55
+       - 50.76
+       - 50.84
+       - 49.85
+       - 49.85
+     * - Least clk_out swing at ``vctrl_mid``, clock bench (% of VDD)
+       - not run
+       - 112.10
+       - not run
+       - not run
+       - 102.53
+     * - Start-up, startup bench (ns)
+       - not run
+       - 179.25
+       - not run
+       - not run
+       - not run
+     * - Self-bias loop peak gain at low, mid and high control, converter bench
+       - 0.15, 0.098, 0.080
+       - 0.37, 0.013, 0.0045
+       - 0.14, 0.090, 0.11
+       - 0.11, 0.080, 0.068
+       - 0.071, 0.059, 0.052
+     * - Self-bias loop least gain margin, converter bench (dB)
+       - 58.9
+       - 53.3
+       - 53.2
+       - 63.5
+       - 56.0
+     * - Self-bias loop least abs(1 + T), converter bench
+       - 0.998
+       - 0.997
+       - 0.997
+       - 0.999
+       - 0.998
+     * - Inverter loop least margin, converter bench (deg)
+       - 77.4
+       - 87.5
+       - 86.9
+       - 73.7
+       - 79.7
+
+  In the tune bench at ``vctrl_hi`` the buffer output swings from -0.05 to 1.14 V at ss_cold and from
+  -0.03 to 1.36 V at ff_hot. With best-case resistors at ss_cold (``ss_cold_rbcs`` in
+  ``benches/crossings.toml``, tune bench, same commit) the top is 2.1829 GHz and the bottom 0.2511 GHz,
+  with a full swing at the buffer. The power bench gives 1.115 mA for the whole VCO at 1.2 GHz at tt,
+  against 0.870 mA with the first version, so the converter takes about 0.25 mA more there.
+  Three mismatch samples (duty bench under ``benches/mismatch.toml``, each at its own 1.6 GHz control,
+  same commit) spread from 50.54 to 51.12% at ss_cold and from 48.80 to 50.43% at ff_hot. The 30-sample
+  run of ``make duty-mismatch`` was not made for this circuit.
+  Start-up at ss_cold takes 179.25 ns, against 179.13 ns with the first version of the converter in the
+  same deck (that deck run with the first version's netlist), so the ring and its bias set it. While the ring is still, clk_out still rests between the rails, at 0.62 V at
+  ss_cold and 0.88 V at ff_hot (DC point of the converter bench's deck at ``vctrl_lo``, commit
+  ee646a1), and no keeper
+  was added, for the reason given above.
 
 One-way control mirror
   The control current is the difference between the degenerated control NMOS and a matched copy at an
@@ -500,3 +748,70 @@ Substrate-tie rails joined only through the substrate
   substrate. Magic's extraction matched the schematic, but signoff's LVS refuses a net that is joined
   only through a well or the substrate (commit 2768e44). A Metal3 line with Via2 at each rail now joins
   them in every stage.
+
+Converter inverter alone on clk_out
+  The first AC-coupled version had the self-biased inverter (1.7/1 um) drive clk_out directly. At
+  ss_cold, clk_out swung from 0.20 to 0.84 V only, and the duty was 52.3% at ss_cold and 52.2% at ff_hot
+  while the inverter's input crossed its own mean at 50.1% and 47.3% of the period. These figures are
+  from a probe deck at each corner's 1.6 GHz control on the circuit before commit 97857f6, not kept. The
+  inverter was doubled and an output inverter added, whose trip point trims the rest.
+
+Narrower converter tail
+  To bring the converter inside its 0.25 mA share, the amplifier tail was narrowed from 16 to 10 um.
+  That cut the amplifier current at 1.2 GHz at tt from 212 to 169 uA, but the smaller swing at the first
+  inverter's output made the output inverter's offset count more, and the duty at ss_cold moved from
+  50.2 to 51.9% (same probe deck). The tail stays at 16 um.
+
+Self-bias loop gain near unity
+  Broken at the tail gate, the converter's self-bias loop had a gain of 0.13 to 0.93 at every control
+  at tt, ss_hot, ff_cold and ff_hot, and 0.994 to 1.14 at ss_cold (converter bench, commit 97857f6). The
+  tail runs close to triode, so its transconductance is small against the diode's. A loop whose gain
+  never reaches 0 dB is stable, but it has no crossover and so no phase margin, and the bench prints its
+  peak gain in place of one. The row ``pm_converter`` stays open.
+
+  With the filtered 48 um tail the peak gain fell to 0.0045 to 0.37 (converter bench, commit 1de4abe),
+  and the bench now prints the gain margin and the least abs(1 + T) of such a loop (at least 53.2 dB and
+  0.997 over the five corners). A gain above unity cannot be had at every control in this form, because
+  the loop is measured at the ring's still, balanced point. At ss_cold that point lies at 0.75, 0.54 and
+  0.49 V at the low, mid and high control, where the converter's tail has 62, 3.3 and 1.2 mV across it
+  (DC operating point of the same deck, commit ee646a1). With 0.5 V on both inputs the pair is nearly off, so no
+  tail width or diode size gives the loop gain there. A wider tail also lowers the gain in triode, since
+  it drops the tail's share of the headroom further.
+
+Converter bench without the supply parameters
+  The converter bench failed at every corner with "Undefined parameter [vdd_start]" once the shared
+  sources took the supply ramp from ``vdd_start`` and ``t_ramp``. Its deck now sets both, as the other
+  flat-supply decks do.
+
+Duty moved by the filtered tail
+  With the tail gate filtered, the duty bench gave 52.00% at ss_cold and 48.78% at ff_hot (4 um diode
+  and mirror, 4.8 um output PMOS, working tree before commit ee646a1), against the budget of 48.5 to
+  51.5%. Split by stage in the probe deck, the amplifier's output at ss_cold was high for 49.0% of the
+  period at its own mean and the output inverter added 2.8%, while at ff_hot the amplifier gave 46.3%
+  and the output inverter added 1.6%. The mirror's delay shortens the amplifier's high time, and most at
+  ff_hot. Doubling the diode and mirror to 8 um raised the amplifier's figure at ff_hot to 48.2%, and an
+  output PMOS of 4 um in place of 4.8 um lowered the output inverter's share, for 50.85% at ss_cold and
+  49.26% at ff_hot in the duty bench (commit ee646a1). Three mismatch samples of that version (duty
+  bench under ``benches/mismatch.toml``, each at its own 1.6 GHz control) spread from 50.68 to 51.21% at
+  ss_cold and from 48.25 to 49.83% at ff_hot, so sample 1 at ff_hot fell below 48.5%. At 12 um the
+  amplifier's figure at ff_hot rose again, and the duty bench gave 50.76% at ss_cold and 49.85% at ff_hot
+  (commit 1de4abe). A larger coupling capacitor (8 or 10 um square) or
+  a longer feedback resistor only slowed the gate node, so that a 20 ns run read the duty before it had
+  settled (47.11% at 20 ns against 51.56% at 40 ns with 10 um, ss_cold), and they were dropped.
+
+Ring lost under mismatch at ss_cold
+  In the duty mismatch run at ss_cold (``make duty-mismatch``, commit 97857f6), seven of the first eight
+  samples gave no duty figure. One search did not settle within 0.5% in its four runs. In the others the
+  ring did not oscillate at ``vctrl_hi`` or at a control inside the range, and clk_out rested at the
+  converter's idle level. In sample 3 at ``vctrl_hi`` the DC point has ``ph3p`` at 1.069 V and ``ph3n``
+  at 1.065 V while ``vbn`` (0.474 V) and the replica error are normal, so the ring itself sits in a
+  latched DC state, which the converter cannot cause because it loads stage 4 with gates only. The
+  ss_cold run was stopped there and is left for the ring revision.
+
+Partial clk_out swing at the top at ss_cold
+  Under mismatch at ss_cold and ``vctrl_hi`` (about 2 GHz), clk_out swings only from 0.30 to 1.10 V in
+  the samples where the ring runs (probe deck, samples 1 and 2). It still crosses VDD/2, so the
+  frequency is read, but the converter has little speed margin at the top of the range at ss_cold.
+  Without mismatch, the same converter left the buffer output at VDD at ``vctrl_hi`` at ss_cold. The
+  filtered tail (see the changes to the architecture) mends this.
+
