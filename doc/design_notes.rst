@@ -134,6 +134,21 @@ AC-coupled converter inverter
   logic level until the ring starts. No keeper was added, because a static offset large enough to set an
   idle level would move the running duty by a similar share.
 
+Duty cycle under mismatch
+  ``make duty-mismatch`` runs the duty bench, with the control searched for 1.6 GHz in each sample, on
+  30 fixed-seed mismatch samples at ss_cold and at ff_hot, and writes every sample to
+  ``doc/duty_mismatch.txt``. On the circuit of commit 97857f6 it gave these results:
+
+  * ff_hot, all 30 samples: 47.88 to 50.39%, mean 49.41%, sigma 0.64%, none outside 47 to 53%.
+  * ss_cold: only sample 2 of the first eight gave a figure (51.08%), because the ring was lost in most
+    samples (see the design failures). The run was stopped during sample 8.
+
+  To see the converter at ss_cold despite the ring, a probe deck (not kept) ran 30 samples at the
+  nominal 1.6 GHz control of 0.6606 V, so the frequency spread from 1.42 to 1.72 GHz. In the 17 samples
+  where the ring ran, clk_out's duty was 49.33 to 51.60% (mean 50.51%, sigma 0.73%), the ring's own
+  differential duty 49.23 to 51.05% (sigma 0.55%), and their difference, the converter's share, -1.53 to
+  +1.30% (sigma 0.70%). The first cut's converter gave a sigma of 4.5% at the same corner.
+
 One-way control mirror
   The control current is the difference between the degenerated control NMOS and a matched copy at an
   internal reference near 0.28 V. The difference is taken at its own node and passed through a one-way
@@ -238,6 +253,11 @@ Ring lost under mismatch at ss_cold
   at 1.065 V while ``vbn`` (0.474 V) and the replica error are normal, so the ring itself sits in a
   latched DC state, which the converter cannot cause because it loads stage 4 with gates only. The
   ss_cold run was stopped there and is left for the ring revision.
+
+  The probe deck of the mismatch section, at a fixed 0.6606 V, lost the ring in 13 of 30 samples on the
+  revised ring. With the same converter on the first-cut ring (16/0.5 um tails, converter copies in
+  place, so about 1.2 to 1.4 GHz at that control) it lost the ring in 1 of 30 samples, and the other 29
+  gave 48.83 to 51.15% (sigma 0.47%). The loss therefore comes with the ring revision.
 
 Partial clk_out swing at the top at ss_cold
   Under mismatch at ss_cold and ``vctrl_hi`` (about 2 GHz), clk_out swings only from 0.30 to 1.10 V in
