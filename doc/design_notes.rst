@@ -240,13 +240,14 @@ Narrower converter tail
 Self-bias loop gain near unity
   Broken at the tail gate, the converter's self-bias loop has a gain of 0.13 to 0.93 at every control
   at tt, ss_hot, ff_cold and ff_hot, and 0.994 to 1.14 at ss_cold (converter bench, commit 97857f6). The
-  tail runs close to triode, so its transconductance is small against the diode's. A loop whose gain
+  likely cause is a tail near triode (62 mV under its Vdsat at tt in the first cut's operating bench),
+  whose transconductance is then small against the diode's. A loop whose gain
   never reaches 0 dB is stable, but it has no crossover and so no phase margin, and the bench prints its
   peak gain in place of one. The row ``pm_converter`` stays open. A loop gain above unity at every corner
   would need a tail with more transconductance for its current, or a weaker diode.
 
 Ring lost under mismatch at ss_cold
-  In the duty mismatch run at ss_cold (``make duty-mismatch``, commit 97857f6), seven of the first eight
+  In the duty mismatch run at ss_cold (``make duty-mismatch``, circuit of commit 97857f6), seven of the first eight
   samples gave no duty figure. One search did not settle within 0.5% in its four runs. In the others the
   ring did not oscillate at ``vctrl_hi`` or at a control inside the range, and clk_out rested at the
   converter's idle level. In sample 3 at ``vctrl_hi`` the DC point has ``ph3p`` at 1.069 V and ``ph3n``
