@@ -164,3 +164,61 @@ of the fix column are from the schematic unless they say extracted. CI run figur
      - serious
      - The whole ``vco_core`` drawn and extracted. The loss at the top at ss_cold is 10.3% against the schematic with its old wire loads.
      - ``signoff/vco_core.toml`` (tune on the extracted core at every corner); every bench of ``signoff/vco.toml`` on the extracted core.
+
+Review of the revision
+----------------------
+
+The revised bias path, the wider tails, the AC-coupled converter and the start of the benches were given
+to one fresh reviewer with the specification, the plan and the netlists, before they were built in. The
+reviewer's figures are from its own ngspice runs of the schematic. The last column names the run or test
+that covers each case now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - At ss_cold and the top of the control range (2.09 to 2.26 GHz) the AC-coupled converter swings clk_out only 0.28 to 1.10 V and the buffer's output has no edges, while the tune bench, reading clk_out at vdd/2, still reported the top frequency.
+     - serious
+     - The converter's tail gate takes the diode node through a 20 kOhm rhigh, the tail is 48/0.5 um and the diode and mirror 12/0.13 um. Driven alone at ss_cold it passes a full clock at 2.6 GHz and stops at 3.4 GHz. The tune bench reads the frequency at the buffer's output.
+     - Tune bench in CI at every corner, read at the buffer; ``tests/test_post.py`` (a clk_out that crosses vdd/2 with the buffer at the rail gives no figure); tune at ``ss_cold_rbcs`` (2.183 GHz at the buffer).
+   * - V2
+     - A ring released at its balanced point falls into the common-mode latch within 1 ns at ss_hot and at ss_cold with best-case resistors, so every bench started that way gives no figure there.
+     - serious
+     - Every transient but start-up starts from a running ring: the ring nodes are held in a switched pattern while the DC point is found (``benches/running.sp``).
+     - Tune, clock, supply and duty benches in CI at ss_cold and ss_hot; tune at ``ss_cold_rbcs``.
+   * - V3
+     - The four-stage ring has stable latched DC states. None of a supply step, dips, brown-outs, a control step or supply ramps of 2, 20 and 200 ns reached them. The reviewer proposed three stages.
+     - serious
+     - Not fixed in the circuit. Three stages were rejected, because the specification fixes four stages and the three-stage ring's bottom at ff_hot rose to 0.935 GHz, over the 0.8 GHz limit. The latch stays open as ``ring_latch`` in ``signoff/pending``.
+     - Startup bench in CI at every corner and both ends of the control range (power-up); the reviewer's event runs, recorded here only.
+   * - V4
+     - The converter's self-bias loop crosses 0 dB at ss_cold only, so a phase margin is undefined at the other corners.
+     - minor
+     - The converter bench prints the gain margin and the least abs(1 + T) of a loop that never crosses 0 dB. With the filtered tail the loop's peak gain is 0.0045 to 0.37, so ``pm_converter`` has no figure at any corner.
+     - Converter bench in CI at every corner; ``tests/test_converter.py``; row ``pm_converter`` open in ``signoff/pending``.
+   * - V5
+     - The replica error at ff_hot and ``vctrl_lo`` is 19.4 mV nominal and up to 21.9 mV over ten samples, over the 15 mV budget, from a squeezed OTA (``vbn`` at 0.126 V, loop gain 6.7).
+     - minor
+     - Not fixed. The 30 mV limit holds, 22.9 mV worst over 30 samples at ff_hot.
+     - Replica row in CI at every corner with 30 samples; listed as ``ota_headroom``.
+   * - V6
+     - The iref pin sits at 0.944 V at ss_cold with worst-case resistors, 136 mV under the rail, where a 16/1 um PMOS mirror source delivers 7.0% less current.
+     - minor
+     - Not fixed. The pin's voltage is stated in the port table of the README, so the reference that feeds it must keep its current with about 0.14 V across it at 1.08 V.
+     - None in CI. The bench reference is an ideal source with 1 MOhm.
+   * - V7
+     - Start-up takes 130 to 147 ns against a budget of 100 ns, since the wider tails put 1.0 to 1.4 pF on ``vbn``.
+     - minor
+     - The 200 ns limit holds. At ``vctrl_lo`` the last part of the time is a slow tail of ``vbp`` and ``vbn`` (a few millivolts over 100 ns at ss_hot), which moves the slow ring's period by several percent.
+     - Startup bench in CI at every corner.
+   * - V8
+     - While the ring is still, clk_out rests at 0.69 V (ss_cold) to 1.04 V (ff_hot), which the buffer reads as high, drawing up to 7.7 uA.
+     - minor
+     - Not fixed. A keeper large enough to set an idle level would move the running duty by a similar share. The idle level is stated in the port table.
+     - None.

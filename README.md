@@ -26,8 +26,8 @@ and an output inverter.
 | vdd | supply | 1.08 to 1.32 V | core rail, shared with logic |
 | vss | ground | 0 V | substrate tie |
 | vctrl | analog in | 0.20 to 0.85 V | one control range at every corner |
-| iref | current in | 20 uA into the pin | flows through a resistor string into an NMOS diode, so the pin sits up to about 0.94 V (ss_cold) |
-| clk_out | out | CMOS | drives one sg13g2_buf_8 input |
+| iref | current in | 20 uA into the pin | flows through a resistor string into an NMOS diode, so the pin sits up to about 0.94 V (ss_cold), and the source must hold its current with about 0.14 V across it at 1.08 V |
+| clk_out | out | CMOS | drives one sg13g2_buf_8 input; rests between the rails (0.6 to 1.0 V) while the ring is still |
 
 ## Results
 
@@ -95,15 +95,22 @@ One bench at one corner, while designing: `signoff sim signoff/vco.toml duty --c
 
 ## Benches
 
-Every frequency is read at clk_out. The control is driven through 10 kOhm with 2 pF at the pin, iref
-from a 20 uA source with 1 MOhm and 0.2 pF on its own supply, and clk_out drives an `sg13g2_buf_8` on its
-own supply with 50 fF after it. Every transient but start-up begins at the DC operating point, with a fixed charge
-of 12 aC into stage 1 (near the kT/C noise of a ring node), because ngspice adds no device noise.
+Every bench of the whole VCO simulates the drawn `vco_core` as extracted by `signoff extract`, with
+the fingers of each device merged into one instance as the schematic has them (`make pex`), and the
+other blocks as schematics. `signoff/vco_core.toml` runs the tune bench on Magic's finger-by-finger
+netlist as it is. The control is driven through 10 kOhm with 2 pF at the pin, iref from a 20 uA source
+with 1 MOhm and 0.2 pF on its own supply, and clk_out drives an `sg13g2_buf_8` on its own supply with
+50 fF after it. In the supply sweep only the IP's supply moves. The start-up bench ramps every supply
+from 0 in 20 ns. Every other transient begins at a DC point found with the ring's nodes held in a
+switched pattern (`benches/running.sp`), since the plain DC point can rest in the ring's latched state,
+and a fixed charge of 12 aC goes into stage 1 (near the kT/C noise of a ring node), because ngspice adds
+no device noise. The tune bench reads its frequencies at the buffer's output, and the other benches at
+clk_out.
 
 | Bench | Kind | Conditions | Figures |
 |---|---|---|---|
 | clock | deck | `vctrl_mid`, 30 ns | `swing_pct`, least peak-to-peak over 20 cycles, % of vdd |
-| tune | deck | `vctrl_lo` and `vctrl_hi`, 30 ns each | `f_lo_ghz`, `f_hi_ghz`, over the last 5 cycles |
+| tune | deck | `vctrl_lo` and `vctrl_hi`, 30 ns each | `f_lo_ghz`, `f_hi_ghz` at the buffer's output over the last 5 cycles, and `swing_lo_pct`, `swing_hi_pct` of clk_out |
 | supply | command | control searched for 1.2 GHz, then vdd from `vdd_lo` to `vdd_hi` in five steps | `df_pct`, the spread over 1.2 GHz |
 | duty | command | control searched for 1.6 GHz, 1 ps step | `duty_pct` at vdd/2 over 20 cycles |
 | power | command | control searched for 1.2 GHz, typical corner | `idd_ma`, mean vdd current over 10 whole periods |
@@ -111,7 +118,7 @@ of 12 aC into stage 1 (near the kT/C noise of a ring node), because ngspice adds
 | stb | deck | loop broken at the OTA input, three controls | `pm_deg`, the least phase margin |
 | converter | command | converter opened at its tail gate and at its first inverter's gates, three controls | `pm_deg` of the self-bias loop, `pm_inverter_deg`, or the peak gain and gain margin of a loop that never reaches 0 dB, and each loop's least abs(1 + T) |
 | startup | deck | vdd ramps from 0 in 20 ns, both ends of the control range, 250 ns | `t_start_ns`, until ten periods lie within 2% of the final one |
-| operating | deck | DC point at `vctrl_hi`, no row | crossing headroom, converter branch currents, `stage_step_mv` (large when the DC point rests in the common-mode latch) |
+| operating | deck | DC point at `vctrl_hi`, no row, run with `--schematic` since it reads devices by name | crossing headroom, converter branch currents, `stage_step_mv` (large when the DC point rests in the common-mode latch) |
 | bias_supply | deck | `vco_bias` alone with `vbp` held at its 1.08 V swing below VDD, vdd from 1.08 to 1.32 V, no row | `bias_shift_pct`, the largest spread of the current sunk from `vbp` over 0.3 to 0.6 V of control |
 | tuning | command | 14 controls, no row | the tuning table of `make` |
 
