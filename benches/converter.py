@@ -1,6 +1,5 @@
 """Loop gains of the converter's feedback loops, each broken at a gate of a copy of vco_d2s opened there."""
 
-import os
 import re
 import subprocess
 import sys
@@ -10,11 +9,11 @@ import numpy
 
 from figures import report
 from loop import phase_margin
+from vcobench import FAILURE, SimulationFailed, setting
 from waveform import MeasureError, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 CONTROLS = ("lo", "mid", "hi")
-FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|^error:|simulation\(s\) aborted|no such vector|singular matrix")
 
 # Each loop is opened at the gates of the listed devices. The copy's last two ports are the new gate net and
 # the net that drove it.
@@ -24,19 +23,8 @@ LOOPS = {
 }
 
 
-class SimulationFailed(Exception):
-    pass
-
-
 class NoCrossover(Exception):
     """A loop whose gain never reaches 0 dB has no margin to give."""
-
-
-def setting(name):
-    value = os.environ.get(f"SIGNOFF_{name.upper()}")
-    if value in (None, ""):
-        raise SimulationFailed(f"SIGNOFF_{name.upper()} is not set")
-    return value
 
 
 def subcircuit(netlist, name):

@@ -21,7 +21,7 @@ DUTY_CYCLES = 20
 RUNS = 4
 # Off the time-step grid, because ngspice fails with "timestep too small" on a round-off step at a stop on the grid
 STOP = "29.9991n"
-FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|^error:|timestep too small|simulation\(s\) aborted|no such vector")
+FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|^error:|timestep too small|simulation\(s\) aborted|no such vector|singular matrix")
 
 
 class SimulationFailed(Exception):
