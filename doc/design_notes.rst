@@ -582,6 +582,18 @@ Duty cycle at ss_hot after the revision
   else changed, ss_hot gives 47.16%, so the copies' removal costs about 0.4% there and the tails and
   bias the rest. The converter's own corner spread is what leaves no margin.
 
+Slow tail of start-up at the bottom of the control range
+  With the extracted core and the first-cut converter the startup bench gave 174.7 ns at ss_hot and
+  ``vctrl_lo`` (commit f47418d), against 140.5 ns on the schematic. A probe of the same deck that saved
+  ``vbp`` and ``vbn`` (not kept) showed the ring running from 56 ns, ``vbn`` within 2% by 112 ns, and
+  then a slow drift, ``vbp`` rising from 0.6336 V at 100 ns to 0.6399 V at 240 ns while the period grew
+  from 2.64 to 2.86 ns. At ``vctrl_lo`` the copy current exceeds the control current, so the one-way
+  mirror's diode is cut off and the current it still passes is a subthreshold current that decays as its
+  gate creeps towards vdd. That drift is 8% of the floor-set frequency, and ten periods within 2% of
+  the final one come only late. The row is met, with the margin given by the CI run in the README. A
+  defined cut-off of the mirror (a small dead zone at its output) would remove the tail, and is not
+  built.
+
 Drawn core
 ----------
 
