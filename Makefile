@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all tuning test layout pex rules picture check signoff crossings duty-mismatch lock clean
+.PHONY: all tuning test layout pex rules picture check signoff crossings crossings-all duty-mismatch lock clean
 
 all: tuning
 
@@ -50,15 +50,24 @@ check: test rules signoff
 # Crossings of the corners, outside CI, one bench at a time
 CROSSING_BENCH ?= startup
 CROSSING_CORNER ?= ff_hot_rwcs
-crossings:
+crossings: pex
 	signoff sim benches/crossings.toml $(CROSSING_BENCH) --corner $(CROSSING_CORNER)
+
+# Each block's shortest bench at every crossing, nominal samples, the first line of each printed
+CROSSING_CORNERS := ff_hot_rwcs ff_hot_1v08 ss_cold_rbcs
+CROSSING_BENCHES := startup tune clock converter stb replica
+CROSSING_JOBS ?= 1
+crossings-all: pex
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
+		xargs -P $(CROSSING_JOBS) -L 1 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --samples 0 --out build/signoff/crossing_$$0_$$1 > build/signoff/crossing_$$0_$$1.log 2>&1; head -1 build/signoff/crossing_$$0_$$1.log'
 
 # Duty cycle under mismatch at ss_cold and ff_hot, outside CI, one run a corner at a time
 MISMATCH_SAMPLES ?= 30
+MISMATCH_JOBS ?= 1
 MISMATCH_OUT := build/signoff/duty_mismatch
-duty-mismatch:
-	-signoff sim benches/mismatch.toml duty_sampled --corner ss_cold --samples $(MISMATCH_SAMPLES) -j 1 --out $(MISMATCH_OUT)_ss_cold & \
-	signoff sim benches/mismatch.toml duty_sampled --corner ff_hot --samples $(MISMATCH_SAMPLES) -j 1 --out $(MISMATCH_OUT)_ff_hot; \
+duty-mismatch: pex
+	-signoff sim benches/mismatch.toml duty_sampled --corner ss_cold --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT)_ss_cold & \
+	signoff sim benches/mismatch.toml duty_sampled --corner ff_hot --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT)_ff_hot; \
 	wait
 	$(PYTHON) benches/mismatch.py \
 		"duty bench, $(MISMATCH_SAMPLES) samples a corner, commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches signoff || echo ' with local changes')" \

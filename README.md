@@ -31,28 +31,44 @@ and an output inverter.
 
 ## Results
 
-All figures below are from the schematic, with estimated wire loads, in the CI run (`bash .ci/run` on a clean
-clone) of commit a46aaac, copied as `signoff run signoff/vco.toml` printed it in its `spec/table.md`. The verdict
-of that run was `SIGNOFF OPEN`: the supply row misses at ss_cold and the model row has no bench yet, and
-both stand in `signoff/pending` with the other parts not built yet (the model, the jitter estimate, the
-drawn and extracted `vco_core`, the planted faults and the datasheet). Nothing here is from an extracted
-layout or from the model.
+The figures below are from the CI run (`bash .ci/run` on a clean clone of commit 886996c, with an empty
+HOME, on this machine's 8 cores), copied as `signoff run` printed them in its `spec/table.md`. In every
+row of `signoff/vco.toml` the ring core `vco_core` is the extracted layout, with the fingers of each
+device merged (`make pex`), and `vco_bias`, `vco_ota`, `vco_d2s` and the buffer are schematics. `signoff`
+labels these rows "on the schematic" because some blocks are schematics. The verdict of `signoff/vco.toml`
+was `SIGNOFF OPEN`: the converter loop's row has no figure (its loop gain never reaches 0 dB, so there is
+no phase margin to read) and the model row has no bench yet, and both stand in `signoff/pending`.
+Nothing here is from the model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| CMOS clock at mid control, least swing, typical corner | at least 90 | 103.13 | % | tt | 103.13 | 103.13 | met on the schematic |
-| CMOS clock at mid control, least swing | at least 90 | 99.798 | % | ff_hot | 99.798 | 105.76 | met on the schematic |
-| frequency at the bottom of the control range | at most 0.8 | 0.65219 | GHz | ff_hot | 0.2913 | 0.65219 | met on the schematic |
-| frequency at the top of the control range | at least 1.6 | 1.6919 | GHz | ss_cold | 1.6919 | 2.8604 | met on the schematic |
-| frequency shift from 1.08 to 1.32 V at the 1.2 GHz control | at most 3 | 6.702 | % | ss_cold | 0.64071 | 6.702 | missed on the schematic |
-| frequency shift from 1.08 to 1.32 V, stretch goal | at most 1 | 6.702 | % | ss_cold | 0.64071 | 6.702 | missed on the schematic (stretch) |
-| clk_out duty cycle at 1.6 GHz | at least 47, at most 53 | 52.937 | % | ss_cold | 47.637 | 52.937 | met on the schematic |
-| replica low level against the load bias, untrimmed, under mismatch | at most 30 | 10.867 | mV | ss_hot sample 30 | 1.451 | 10.867 | met on the schematic |
-| replica loop phase margin | at least 55 | 64.305 | deg | ff_cold | 64.305 | 72.721 | met on the schematic |
-| oscillation settled after the supply ramp starts | at most 200 | 135.5 | ns | tt | 94.086 | 135.5 | met on the schematic |
-| VDD current at 1.2 GHz, without the reference and the buffer | at most 1.6 | 0.95186 | mA | tt | 0.95186 | 0.95186 | met on the schematic |
+| CMOS clock at mid control, least swing, typical corner | at least 90 | 106.34 | % | tt | 106.34 | 106.34 | met, core extracted |
+| CMOS clock at mid control, least swing | at least 90 | 102.34 | % | ff_hot | 102.34 | 111.97 | met, core extracted |
+| frequency at the bottom of the control range | at most 0.8 | 0.59536 | GHz | ff_hot | 0.24383 | 0.59536 | met, core extracted |
+| frequency at the top of the control range | at least 1.6 | 2.0461 | GHz | ss_cold | 2.0461 | 2.9706 | met, core extracted |
+| frequency shift from 1.08 to 1.32 V at the 1.2 GHz control | at most 3 | 0.6134 | % | ss_cold | 0.13331 | 0.6134 | met, core extracted |
+| frequency shift from 1.08 to 1.32 V, stretch goal | at most 1 | 0.6134 | % | ss_cold | 0.13331 | 0.6134 | met, core extracted (stretch) |
+| clk_out duty cycle at 1.6 GHz | at least 47, at most 53 | 50.84 | % | ss_hot | 49.847 | 50.84 | met, core extracted |
+| replica low level against the load bias, untrimmed, under mismatch | at most 30 | 23.269 | mV | ff_hot sample 4 | 0.89936 | 23.269 | met, core extracted |
+| replica loop phase margin | at least 55 | 70.969 | deg | ff_cold | 70.969 | 80.522 | met, core extracted |
+| converter self-bias loop phase margin | at least 55 |  | deg |  |  |  | not measured: no crossover |
+| oscillation settled after the supply ramp starts | at most 200 | 182.49 | ns | ss_cold | 115.06 | 182.49 | met, core extracted |
+| VDD current at 1.2 GHz, without the reference and the buffer | at most 1.6 | 1.1156 | mA | tt | 1.1156 | 1.1156 | met, core extracted |
 | model against transistors, frequency over the control range | at most 3 |  | % |  |  |  | not measured |
 | period jitter at 1.2 GHz, an estimate from .noise | no limit |  | fs |  |  |  | not measured (stretch) |
+
+`signoff/vco_core.toml` holds the tuning range on Magic's own extraction of `vco_core`, finger by
+finger, with the other blocks as schematics. Its verdict in the same run was `SIGNOFF PASS`: zero DRC
+errors, an LVS match, the planted layout fault caught, and the rows below. The drawn core's area is
+1358.3 um2.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| frequency at the bottom of the control range, ring and replica extracted | at most 0.8 | 0.53644 | GHz | ff_hot | 0.21564 | 0.53644 | met, extracted |
+| frequency at the top of the control range, ring and replica extracted | at least 1.6 | 1.8703 | GHz | ss_cold | 1.8703 | 2.7075 | met, extracted |
+
+The two extractions differ by the gate capacitance that PSP gives a finger described on its own, so the
+finger-by-finger netlist runs 8.6% slower at the top at ss_cold. The design notes give the comparison.
 
 ## Set-up and use
 
@@ -65,8 +81,8 @@ Two commands do all set-up on a fresh machine of this project's kind, as root:
 
 The project needs the `signoff` command, which comes with the machine. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is listed in
-`signoff/pending`, which `make check` prints first. ngspice 45 with OSDI and the SG13G2 kit under
-`$PDK_ROOT` also come with the machine, and `setup.sh` stops if any of the three is missing.
+`signoff/pending`, which `make check` prints first. ngspice 45 with OSDI, Magic, KLayout and the SG13G2 kit
+under `$PDK_ROOT` also come with the machine, and `setup.sh` stops if any of them is missing.
 
 Other targets:
 
@@ -77,10 +93,12 @@ Other targets:
 | `make rules` | the project's own check of LU.b and the wide-metal spacing rules on that GDS (part of `make check`) |
 | `make picture` | `doc/vco_core_layout.png` from that GDS |
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
+| `make pex` | the extracted core for the whole-VCO benches, with the fingers of each device merged, in `build/pex/vco_core.spice` |
 | `make crossings CROSSING_BENCH=tune CROSSING_CORNER=ff_hot_rwcs` | one bench at a corner crossing of `benches/crossings.toml`, outside CI |
-| `make duty-mismatch` | 30 mismatch samples of the duty bench at ss_cold and at ff_hot (`benches/mismatch.toml`), outside CI, recorded in `doc/duty_mismatch.txt` |
+| `make crossings-all CROSSING_JOBS=2` | each block's shortest bench at every crossing, outside CI, recorded in the design notes |
+| `make duty-mismatch MISMATCH_JOBS=3` | 30 mismatch samples of the duty bench at ss_cold and at ff_hot (`benches/mismatch.toml`), outside CI, recorded in `doc/duty_mismatch.txt` |
 
-One bench at one corner, while designing: `signoff sim signoff/vco.toml duty --corner ss_cold`.
+One bench at one corner, while designing, after `make pex`: `signoff sim signoff/vco.toml duty --corner ss_cold`.
 
 ## Files
 
@@ -88,7 +106,7 @@ One bench at one corner, while designing: `signoff sim signoff/vco.toml duty --c
 |---|---|
 | `spice/` | one hand-written subcircuit a file: `vco_delay`, `vco_core`, `vco_bias`, `vco_ota`, `vco_d2s`, and the top `vco` |
 | `benches/` | ngspice decks, the command benches (`vcobench.py`), and the measurement code they use |
-| `layout/` | `vco_core.tcl`, the Magic script that draws the core, and `rules.py`, the own rule check |
+| `layout/` | `vco_core.tcl`, the Magic script that draws the core, `rules.py`, the own rule check, and `merge_fingers.py`, which merges the extracted fingers |
 | `signoff/` | `vco.toml` and `vco_core.toml`, their locked limits, and `pending` |
 | `tests/` | tests of the measurement and search code, with their inputs in `tests/cases/` |
 | `doc/` | design notes and the design review table |
@@ -128,24 +146,26 @@ the bracket. It gives no figure unless the last run lies within 0.5% of the targ
 ## CPU time
 
 Each run is one ngspice process on one thread. The times below are the wall-clock times of each bench's
-runs in the same CI run, summed over the five corners (from the times of each run's command and log
-files), on 8 cores that were all busy, so they stand close to CPU time. The whole `spec` check took 526 s
-of wall-clock time on 8 cores.
+runs in the same CI run, summed over the five corners and the samples (from the times of each run's
+command and log files), on 8 cores that were all busy, so they stand close to CPU time. The whole CI
+run took about 11 minutes of wall-clock time.
 
-| Bench | Runs | Seconds |
+| Configuration and bench | Runs | Seconds |
 |---|---|---|
-| startup | 5 | 1396 |
-| supply | 5 | 974 |
-| duty | 5 | 821 |
-| tune | 5 | 173 |
-| replica | 150 | 95 |
-| clock | 5 | 84 |
-| power | 1 | 77 |
-| stb | 5 | 5 |
-| all | 181 | 3624 |
+| vco: startup | 5 | 1219 |
+| vco: supply | 5 | 873 |
+| vco: duty | 5 | 721 |
+| vco_core: tune, finger by finger | 5 | 617 |
+| vco: tune | 5 | 165 |
+| vco: replica | 150 | 88 |
+| vco: power | 1 | 88 |
+| vco: clock | 5 | 85 |
+| vco: converter | 5 | 13 |
+| vco: stb | 5 | 5 |
+| all | 191 | 3873 |
 
-That is 1.0 CPU-hour against the plan's budget of 4 CPU-hours. The transient benches simulated about
-5.2 us of the whole VCO in all, so a nanosecond cost about 0.7 CPU-seconds, against the plan's estimate
-of 1 to 2. A machine with 2 cores would need about
-30 minutes for the `spec` check. The supply and duty benches take most of their time in the search,
-six runs at the most.
+That is 1.1 CPU-hours, so a machine with 2 cores needs about 35 minutes for the two `signoff run`
+calls. The planted faults, DRC, LVS, the extraction and the tests add less than a minute. The supply and
+duty benches take most of their time in the search, six runs at the most. The tune bench of
+`signoff/vco_core.toml` costs almost four times that of `signoff/vco.toml`, because Magic's netlist
+holds 284 devices in the core against 35 with the fingers merged.
