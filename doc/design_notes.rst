@@ -3,8 +3,9 @@ Design notes
 
 The VCO is a four-stage differential ring of NMOS pairs with symmetric PMOS loads. A replica stage and a
 five-transistor OTA set every tail current so that the low level of a switched stage equals ``vbp``,
-which a PMOS diode sets below VDD from the control current. Figures quoted here are from the schematic,
-run with ``signoff sim`` at the named corner on the circuit of the same commit.
+which a PMOS diode sets below VDD from the control current. Figures quoted here were run with
+``signoff sim`` at the named corner on the circuit of the named commit. They are from the schematic
+unless they say that the core was extracted. The results of the CI run are in the README.
 
 Operating point
 ---------------
