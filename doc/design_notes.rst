@@ -595,6 +595,25 @@ Slow tail of start-up at the bottom of the control range
   defined cut-off of the mirror (a small dead zone at its output) would remove the tail, and is not
   built.
 
+Converter loop margin
+  The row ``pm_converter`` asks for the phase margin of the converter's self-bias loop, broken at the
+  tail gate. Three versions of the converter were measured by the converter bench at the five corners,
+  and none gives a figure at every corner:
+
+  * the first AC-coupled converter, tail 16/0.5 um on the diode node, 4 um diode: a crossover only at
+    ss_cold at the low and high control, with 146 degrees, and a peak gain of 0.13 to 0.99 elsewhere
+    (commit 97857f6);
+  * the filtered 48/0.5 um tail with an 8 um diode and mirror: a peak gain of 0.08 to 0.69 (commit
+    ee646a1);
+  * the same with a 12 um diode and mirror, as built: a peak gain of 0.0045 to 0.37, a gain margin of at
+    least 53.2 dB and abs(1 + T) of at least 0.997 (commit 1de4abe, and the CI run of commit 886996c).
+
+  For a one-stage loop of this kind the gain is about the ratio of the diode's overdrive to the tail's,
+  and the bench reads it at the DC point of the still ring. There the converter's inputs sit at the
+  balanced crossing, 0.49 to 0.75 V at ss_cold, and its tail has only 1.2 to 62 mV across it, so no size
+  of the tail or the diode lifts the gain above one. The loop is stable at every corner by its gain
+  margin. The row stays open in ``signoff/pending`` with these figures.
+
 Drawn core
 ----------
 
