@@ -614,6 +614,52 @@ Converter loop margin
   of the tail or the diode lifts the gain above one. The loop is stable at every corner by its gain
   margin. The row stays open in ``signoff/pending`` with these figures.
 
+Crossings
+---------
+
+``make crossings-all`` ran each block's shortest bench once, with nominal devices, at the crossings of
+``benches/crossings.toml``: fast and hot with worst-case resistors and capacitors (``ff_hot_rwcs``), fast
+and hot at 1.08 V (``ff_hot_1v08``), and slow and cold with best-case resistors and capacitors
+(``ss_cold_rbcs``). The core was extracted with merged fingers and the circuit was that of commit
+886996c. Every row that applies is met at every crossing, except ``pm_converter``, whose loop has no
+crossover there either.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - ff_hot_rwcs
+     - ff_hot_1v08
+     - ss_cold_rbcs
+   * - startup, ``t_start_ns``
+     - 118.6
+     - 122.1
+     - 166.4
+   * - tune, ``f_lo_ghz`` and ``f_hi_ghz`` at the buffer
+     - 0.586, 2.722
+     - 0.585, 2.852
+     - 0.240, 2.175
+   * - clock, ``swing_pct``
+     - 102.0
+     - 103.8
+     - 112.6
+   * - converter, peak gain of the self-bias loop
+     - 0.072
+     - 0.088
+     - 0.372
+   * - converter, inverter loop margin (deg)
+     - 81.1
+     - 82.0
+     - 91.5
+   * - stb, ``pm_deg``
+     - 81.3
+     - 80.7
+     - 72.5
+   * - replica, ``error_mv``
+     - 20.0
+     - 17.7
+     - 1.7
+
 Drawn core
 ----------
 
