@@ -595,6 +595,15 @@ Slow tail of start-up at the bottom of the control range
   defined cut-off of the mirror (a small dead zone at its output) would remove the tail, and is not
   built.
 
+  At ss_cold the start is set by an earlier step. The OTA's PMOS pair has no room while ``vbp`` sits
+  near vdd after the ramp, so ``vbn`` stays below 0.07 V until ``vbp`` has fallen to about 0.65 V, and
+  only the floor current pulls ``vbp`` down through its 0.3 pF ``cap_cmim`` (probe of the startup deck of
+  the CI run at ss_cold, not kept: ``vbn`` at 0.066 V at 80 ns and 0.351 V at 120 ns, ring running from
+  about 120 ns). With that capacitor at 10 by 10 um in place of 14 by 14 um, the startup bench gave
+  150.1 ns at ss_cold and 171.8 ns at ss_hot (a copy of commit 886996c, not kept). That change is not
+  built in, because it halves the capacitor that holds ``vbp`` to vdd against fast supply steps, which
+  no bench measures yet, and the worst corner then moves to the slow tail at ss_hot.
+
 Converter loop margin
   The row ``pm_converter`` asks for the phase margin of the converter's self-bias loop, broken at the
   tail gate. Three versions of the converter were measured by the converter bench at the five corners,
