@@ -23,7 +23,7 @@ First review
      - Tail out of saturation at every crossing at 1.08 V, worst at ss_cold, which the switched replica never sees.
      - serious
      - Pair length 0.2 um from the threshold roll-off, tails widened to 16/0.5 um. The crossing condition is still missed by the model's Vdsat and stays open.
-     - ``operating`` bench at ``vctrl_hi``, 1.08 V: stage-1 tail Vds 123 mV against Vdsat 252 mV at tt, 90 mV against 198 mV at ss_cold (205 uA against the replica's 270 uA). Listed in ``signoff/pending`` as crossing_headroom. Supply and tune benches at ss_cold and ss_hot run in CI.
+     - ``operating`` bench at ``vctrl_hi``, 1.08 V: stage-1 tail Vds 123 mV against Vdsat 252 mV at tt, 90 mV against 198 mV at ss_cold (205 uA against the replica's 270 uA). These are the first cut's figures. The revised figures are under case 12, and the item stays in ``signoff/pending`` as crossing_headroom. Supply and tune benches at ss_cold and ss_hot run in CI.
    * - 2
      - Control NMOS conducts at ``vctrl_lo`` at ff_hot, which squeezes the ratio of top to bottom current.
      - serious
@@ -53,12 +53,12 @@ First review
      - Supply shift budget left out crossing starvation, the control stage near its knee, the floor mirror and junctions.
      - serious
      - Sinks into ``vbp`` cascoded, reference on its own cascoded 2 um mirror, control path lengthened. Control NMOS 0.27 V above its knee at the ss_cold 1.2 GHz control (0.60 V), by the ``operating`` bench.
-     - Supply bench in CI at every corner. Before the CI run: 1.10% at tt and 6.70% at ss_cold, the latter listed in ``signoff/pending``.
+     - Supply bench in CI at every corner. The first cut gave 1.10% at tt and 6.70% at ss_cold. After the revision the CI run of commit 886996c gave 0.13 to 0.61% with the core extracted.
    * - 8
      - OTA input range at ff_hot, low control: too little room for the OTA tail under VDD - Vsg.
      - minor
      - Long PMOS input pair in weak inversion with its wells on the common source, and a wide tail.
-     - ``operating`` bench at ff_hot, ``vctrl_lo``: OTA tail Vsd 100 mV against a Vdsat of 169 mV, replica error 4.8 mV. Open, listed as ota_headroom. Replica and stb benches in CI.
+     - ``operating`` bench at ff_hot, ``vctrl_lo``: OTA tail Vsd 100 mV against a Vdsat of 169 mV, replica error 4.8 mV, in the first cut. After the revision the replica error at ff_hot reached 23.3 mV over 30 samples in the CI run of commit 886996c (case V5). Open, listed as ota_headroom. Replica and stb benches in CI.
    * - 9
      - Signs of figures: a source current is negative, so a lone maximum passes by its sign.
      - minor
@@ -90,8 +90,8 @@ Second review
    * - S2
      - The frequency range is signed off on the schematic only, while the specification binds it on the extracted layout.
      - serious
-     - Not built yet: ``vco_core`` is to be drawn, with ``signoff/vco_core.toml`` of kind analog running the tune bench on the extracted core at every corner.
-     - Listed in ``signoff/pending`` as layout.
+     - ``vco_core`` drawn in Magic Tcl and extracted, with ``signoff/vco_core.toml`` of kind analog running the tune bench on the extracted core at every corner.
+     - ``signoff/vco_core.toml`` in CI (the README gives its figures).
    * - S3
      - A four-run secant search can end far from its target, and duty, supply or current is then judged at the wrong frequency.
      - serious
