@@ -15,8 +15,8 @@ from waveform import MeasureError, crossings, duty, frequency, mean_over_periods
 
 ROOT = Path(__file__).resolve().parents[1]
 CYCLES = 10
-# The bottom of the control range at ss_cold fits about six periods in one run
-LEAST_CYCLES = 5
+# The bottom of the control range at ss_cold fits only four periods in one run in some mismatch samples
+LEAST_CYCLES = 3
 DUTY_CYCLES = 20
 RUNS = 4
 # Off the time-step grid, because ngspice fails with "timestep too small" on a round-off step at a stop on the grid

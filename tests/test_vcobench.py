@@ -70,14 +70,14 @@ def test_stopped_ring_is_an_error_not_zero():
         vcobench.clock_frequency(time, numpy.full_like(time, 0.6), 1.2)
 
 
-@pytest.mark.parametrize("frequency, expected", [(0.217e9, 0.217e9), (1.2e9, 1.2e9)])
+@pytest.mark.parametrize("frequency, expected", [(0.15e9, 0.15e9), (0.217e9, 0.217e9), (1.2e9, 1.2e9)])
 def test_slow_ring_is_read_over_fewer_periods(frequency, expected):
     time, clock = square(frequency)
     assert vcobench.clock_frequency(time, clock, 1.2) == pytest.approx(expected, rel=1e-3)
 
 
 def test_ring_with_too_few_periods_is_an_error():
-    time, clock = square(0.15e9)
+    time, clock = square(0.09e9)
     with pytest.raises(vcobench.MeasureError):
         vcobench.clock_frequency(time, clock, 1.2)
 
