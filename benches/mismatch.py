@@ -64,7 +64,8 @@ def summary(rows, corner):
 
 
 def record(rows, run):
-    lines = [f"Duty cycle of clk_out at 1.6 GHz under mismatch, core extracted, other blocks schematic, {run}", ""]
+    lines = [f"Duty cycle of clk_out at 1.6 GHz under mismatch, core extracted, other blocks schematic, {run}",
+             "Written by make duty-mismatch with benches/mismatch.py.", ""]
     lines.append(f"{'corner':<10}{'sample':>7}{'vctrl_v':>10}{'f_ghz':>9}{'duty_pct':>10}  note")
     for corner, number, figures, note in rows:
         cells = [f"{figures[name]:.4f}" if name in figures else "-" for name in ("vctrl_v", "f_ghz", "duty_pct")]
