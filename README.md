@@ -35,7 +35,9 @@ The figures below are from the CI run (`bash .ci/run` on a clean clone of commit
 HOME, on this machine's 8 cores), copied as `signoff run` printed them in its `spec/table.md`. In every
 row of `signoff/vco.toml` the ring core `vco_core` is the extracted layout, with the fingers of each
 device merged (`make pex`), and `vco_bias`, `vco_ota`, `vco_d2s` and the buffer are schematics. `signoff`
-labels these rows "on the schematic" because some blocks are schematics. The verdict of `signoff/vco.toml`
+labels these rows "on the schematic" because some blocks are schematics. A second CI run on a clean clone of
+commit 4c50f5c, after the search was allowed to read a slow ring over three periods, printed the same two
+tables. The verdict of `signoff/vco.toml`
 was `SIGNOFF OPEN`: the converter loop's row has no figure (its loop gain never reaches 0 dB, so there is
 no phase margin to read) and the model row has no bench yet, and both stand in `signoff/pending`.
 Nothing here is from the model.
