@@ -383,6 +383,17 @@ Duty cycle under mismatch
   differential duty 49.23 to 51.05% (sigma 0.55%), and their difference, the converter's share, -1.53 to
   +1.30% (sigma 0.70%). The first cut's converter gave a sigma of 4.5% at the same corner.
 
+  With the converter as built and the core extracted, ``make duty-mismatch`` gave every sample a figure
+  inside 47 to 53% (``doc/duty_mismatch.txt``, runs started at commit 4c50f5c):
+
+  * ss_cold: 30 of 30 samples, 50.03 to 51.31%, mean 50.70%, sigma 0.32%;
+  * ff_hot: 30 of 30 samples, 48.04 to 51.42%, mean 49.91%, sigma 0.72%. Sample 18, at 48.04%, lies
+    outside the budget of 48.5 to 51.5% and inside the limit.
+
+  The run before it (commit fcc33cd) gave the same figures but lost ss_cold sample 10. Its search
+  could not read the ring at ``vctrl_lo``, which ran only four periods in 30 ns there, while the bench
+  then asked for five. The search now reads a slow ring over three periods.
+
 One-way control mirror
   The control current is the difference between the degenerated control NMOS and a matched copy at an
   internal reference near 0.22 V. The difference is taken at its own node and passed through a one-way
