@@ -9,7 +9,7 @@ import numpy
 
 from figures import report
 from loop import phase_margin
-from vcobench import FAILURE, SimulationFailed, setting
+from vcobench import SimulationFailed, run_ngspice, setting
 from waveform import MeasureError, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -157,10 +157,7 @@ def simulate(loop, folder):
     deck = (ROOT / "benches" / "converter.sp").read_text()
     deck = deck.replace("converter_cells.spice", cells.name).replace("loop_", f"{loop}_")
     (folder / f"{loop}.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", f"{loop}.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
-    (folder / f"{loop}.log").write_text(done.stdout + done.stderr)
-    if done.returncode or FAILURE.search(done.stdout + done.stderr):
-        raise SimulationFailed(f"ngspice failed on the {loop} loop; see {folder / loop}.log")
+    run_ngspice(folder, loop, f"on the {loop} loop")
 
 
 def converter_bench():

@@ -35,6 +35,14 @@ def setting(name):
     return value
 
 
+def run_ngspice(folder, name, what):
+    """Runs folder/name.sp in batch mode, keeps its output in folder/name.log, and fails on any ngspice error."""
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode or FAILURE.search(done.stdout + done.stderr):
+        raise SimulationFailed(f"ngspice failed {what}; see {folder / name}.log")
+
+
 def simulate(label, control, volts, step="2p"):
     """One transient of the whole VCO. Returns (time, clk_out, supply current) from the run's wrdata file."""
     # One folder a run, since the tuning bench runs several at once
@@ -60,10 +68,7 @@ def simulate(label, control, volts, step="2p"):
         ".end",
         "",
     ]))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
-    (folder / f"{label}.log").write_text(done.stdout + done.stderr)
-    if done.returncode or FAILURE.search(done.stdout + done.stderr):
-        raise SimulationFailed(f"ngspice failed in {label}; see {folder / label}.log")
+    run_ngspice(folder, label, f"in {label}")
     try:
         time, values = read_wrdata(folder / f"{label}.dat", ("clk_out", "i(vsupply)"))
     except MeasureError as error:

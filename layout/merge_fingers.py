@@ -29,7 +29,7 @@ def merge(lines):
     order. Widths, finger counts, areas and perimeters add, with a reversed finger's drain and source
     swapped. A device whose four terminals sit on one net carries no current and is dropped.
     """
-    groups, order, kept = {}, [], []
+    groups, kept = {}, []
     for number_, line in enumerate(lines, 1):
         match = DEVICE.match(line)
         if not match:
@@ -48,8 +48,7 @@ def merge(lines):
         key = (model, sizes["l"], gate, bulk, ends, sizes.get("pre_layout", "0"))
         reversed_ = (drain, source) != ends
         if key not in groups:
-            groups[key] = {"w": 0.0, "ng": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
-            order.append(key)
+            groups[key] = {"index": len(groups), "w": 0.0, "ng": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
             kept.append(key)
         group = groups[key]
         group["w"] += number(sizes["w"])
@@ -67,7 +66,7 @@ def merge(lines):
             continue
         model, length, gate, bulk, (drain, source), pre_layout = item
         group = groups[item]
-        written.append(f"Xmerged{order.index(item)} {drain} {gate} {source} {bulk} {model} w={group['w'] * 1e6:.6g}u "
+        written.append(f"Xmerged{group['index']} {drain} {gate} {source} {bulk} {model} w={group['w'] * 1e6:.6g}u "
                        f"l={length} ng={group['ng']} ad={group['ad'] * 1e12:.6g}p as={group['as'] * 1e12:.6g}p "
                        f"pd={group['pd'] * 1e6:.6g}u ps={group['ps'] * 1e6:.6g}u pre_layout={pre_layout}")
     return written
