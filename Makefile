@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all tuning test layout pex rules picture check signoff crossings crossings-all duty-mismatch lock clean
+.PHONY: all tuning test model-test model-params layout pex rules picture check signoff crossings crossings-all duty-mismatch lock clean
 
 all: tuning
 
@@ -11,6 +11,22 @@ tuning:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# Self-checking Icarus testbench of the real-number model, with the long supply-ramp record
+MODEL_BUILD := build/model
+model-test:
+	mkdir -p $(MODEL_BUILD)
+	iverilog -g2012 -Wall -I model -o $(MODEL_BUILD)/vco_tb.vvp model/vco.sv model/vco_tb.sv > $(MODEL_BUILD)/iverilog.log 2>&1; \
+		status=$$?; cat $(MODEL_BUILD)/iverilog.log; test $$status -eq 0 && test ! -s $(MODEL_BUILD)/iverilog.log
+	vvp -n $(MODEL_BUILD)/vco_tb.vvp > $(MODEL_BUILD)/vco_tb.log 2>&1; status=$$?; cat $(MODEL_BUILD)/vco_tb.log; test $$status -eq 0
+	grep -q "^MODEL TEST PASS" $(MODEL_BUILD)/vco_tb.log
+
+# Typical-corner parameters of the model for its testbench, from a run of the model bench at tt
+MODEL_RUN := build/signoff/model_params
+model-params: pex
+	signoff sim signoff/vco.toml model --corner tt --out $(MODEL_RUN)
+	( echo "// Copied by make model-params from the model bench's run at tt. Do not edit."; \
+		cat $(MODEL_RUN)/spec/model/tt/vco_params.svh ) > model/vco_params_tt.svh
 
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -45,7 +61,7 @@ signoff: layout pex
 		signoff run $$config || exit 1; \
 	done
 
-check: test rules signoff
+check: test model-test rules signoff
 
 # Crossings of the corners, outside CI, one bench at a time
 CROSSING_BENCH ?= startup
