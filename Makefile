@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all tuning test layout pex rules picture check signoff crossings crossings-all duty-mismatch lock clean
+.PHONY: all tuning test layout pex rules picture plots check signoff crossings crossings-all duty-mismatch lock clean
 
 all: tuning
 
@@ -33,6 +33,13 @@ build/pex/vco_core.spice: build/gds/vco_core.gds layout/merge_fingers.py spice/v
 # Picture of the drawn core for the design notes
 picture: layout
 	klayout -zz -r doc/layout_picture.py -rd gds=build/gds/vco_core.gds -rd png=doc/vco_core_layout.png
+
+# Datasheet plots in doc/plots from a finished run of signoff/vco.toml, which this target reads and never starts
+PLOT_RUN ?= build/signoff/vco
+PLOT_NAMES ?=
+PLOT_CORNERS ?=
+plots: picture
+	$(PYTHON) doc/plots.py --run $(PLOT_RUN) $(if $(PLOT_CORNERS),--corners $(PLOT_CORNERS)) $(PLOT_NAMES)
 
 # Own check of LU.b and the wide-metal spacing rules on the built GDS
 rules: layout

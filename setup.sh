@@ -4,12 +4,12 @@ set -euo pipefail
 # PACKAGES
 export DEBIAN_FRONTEND=noninteractive
 apt-get update -qq
-apt-get install -y -qq make patch rsync python3 python3-pip python3-numpy python3-pytest >/dev/null
+apt-get install -y -qq make patch rsync python3 python3-pip python3-numpy python3-pytest python3-matplotlib >/dev/null
 
 # The python3 first on PATH may not be Debian's, so it gets its own packages
-if ! python3 -c 'import numpy, pytest, klayout.db' 2>/dev/null; then
-	python3 -m pip install -q pytest numpy klayout 2>/dev/null ||
-		python3 -m pip install -q --break-system-packages pytest numpy klayout
+if ! python3 -c 'import numpy, pytest, klayout.db, matplotlib' 2>/dev/null; then
+	python3 -m pip install -q pytest numpy klayout matplotlib 2>/dev/null ||
+		python3 -m pip install -q --break-system-packages pytest numpy klayout matplotlib
 fi
 
 # TOOLS ON THE MACHINE
