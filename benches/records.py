@@ -76,6 +76,8 @@ class Limits:
 
 def bench_folder(run, bench, corner):
     """The folder of one bench at one corner, the same under a signoff run and a signoff sim --out folder."""
+    if not (Path(run) / "spec").is_dir():
+        raise RecordError(f"{run}: no spec folder, so no finished signoff run or signoff sim --out folder is there")
     folder = Path(run) / "spec" / bench / corner
     if not folder.is_dir():
         raise RecordError(f"{folder}: no run folder of bench {bench} at {corner}")

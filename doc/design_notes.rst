@@ -934,3 +934,34 @@ Partial clk_out swing at the top at ss_cold
   Without mismatch, the same converter left the buffer output at VDD at ``vctrl_hi`` at ss_cold. The
   filtered tail (see the changes to the architecture) mends this.
 
+
+Datasheet plots
+---------------
+
+``make plots`` draws the datasheet's plots into ``doc/plots/`` with ``doc/plots.py`` from a finished run
+of ``signoff/vco.toml`` (``PLOT_RUN``, by default ``build/signoff/vco``) and from the duty mismatch
+record, and it never starts a run. A record that a plot needs and that is missing or cannot be read
+stops it before any plot is drawn. The committed plots were drawn from ``signoff sim`` runs with the core
+extracted, on the circuit of commit bd436c8, and will be drawn again from the CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plot
+     - Run
+     - Figures read
+   * - ``loop_gain.png``
+     - stb bench, five corners
+     - least phase margin 70.97 deg (ff_cold, ``vctrl_lo``) to 80.52 deg (ff_hot)
+   * - ``supply.png``
+     - supply bench, tt and ss_cold
+     - spread 0.236% (tt) and 0.613% (ss_cold)
+   * - ``startup.png``
+     - startup bench, tt and ss_cold
+     - 167.9 and 84.2 ns (tt), 182.5 and 92.4 ns (ss_cold), at ``vctrl_lo`` and ``vctrl_hi``
+   * - ``duty_mismatch.png``
+     - the duty mismatch record
+     - as recorded there
+
+The tuning and model plots (``tuning.png``, ``model_error.png``) need the model bench's ``model.csv``
+and ``curve.csv`` at each corner, so they are not drawn yet.

@@ -28,8 +28,8 @@ def figure(rows=1, columns=1, **keywords):
     return pyplot.subplots(rows, columns, figsize=SIZE, dpi=DPI, **keywords)
 
 
-def save(drawing, path):
-    drawing.tight_layout()
+def save(drawing, path, room=(0, 0, 1, 1)):
+    drawing.tight_layout(rect=room)
     # No software or date in the PNG, so that a remade plot of the same run is the same file
     drawing.savefig(path, dpi=DPI, metadata={"Software": None})
     pyplot.close(drawing)
@@ -169,9 +169,9 @@ def draw_startup(data, path):
                 axes.set_ylabel("V")
     grid[0][0].plot([], [], color="tab:green", label="settled")
     grid[0][0].plot([], [], **LIMIT, label=f"limit {limit:g} ns")
-    drawing.suptitle("Start-up from the supply ramp, core extracted", x=0.02, ha="left", fontsize=10)
-    drawing.legend(*grid[0][0].get_legend_handles_labels(), loc="upper right", ncol=4, fontsize=7, frameon=False)
-    save(drawing, path)
+    drawing.suptitle("Start-up from the supply ramp, core extracted", fontsize=10)
+    drawing.legend(*grid[0][0].get_legend_handles_labels(), loc="lower center", ncol=4, fontsize=8, frameon=False)
+    save(drawing, path, room=(0, 0.05, 1, 1))
 
 
 def draw_loop_gain(data, path):
@@ -182,8 +182,8 @@ def draw_loop_gain(data, path):
         label = f"{corner}, vctrl_{control}: {margin:.1f} deg at {unity / 1e6:.1f} MHz"
         magnitude.semilogx(frequency, gain, color=COLOURS[corner], linewidth=1.2, label=label)
         phase.semilogx(frequency, angle, color=COLOURS[corner], linewidth=1.2)
-        magnitude.plot(unity, 0, "o", color=COLOURS[corner], markersize=4)
-        phase.plot(unity, margin - 180, "o", color=COLOURS[corner], markersize=4)
+        magnitude.plot(unity, 0, "o", color=COLOURS[corner], markersize=5, markeredgecolor="black", markeredgewidth=0.6)
+        phase.plot(unity, margin - 180, "o", color=COLOURS[corner], markersize=5, markeredgecolor="black", markeredgewidth=0.6)
     magnitude.axhline(0, color="0.6", linewidth=0.8)
     phase.axhline(data["limit_deg"] - 180, **LIMIT, label=f"phase for {data['limit_deg']:g} deg margin")
     magnitude.set_ylabel("|T| (dB)")
