@@ -1,6 +1,7 @@
 """Readers of the run folders and records that the datasheet plots are drawn from."""
 
 import csv
+import fcntl
 import math
 import re
 import tomllib
@@ -73,6 +74,19 @@ class Limits:
 
 
 # RUN FOLDERS
+
+def check_finished(run):
+    """Fail while signoff still holds the run folder, whose benches may then be half written."""
+    mark = Path(run) / ".signoff"
+    if not mark.exists():
+        return
+    with open(mark) as stream:
+        try:
+            fcntl.flock(stream, fcntl.LOCK_SH | fcntl.LOCK_NB)
+        except BlockingIOError:
+            raise RecordError(f"{run}: a signoff run is still writing this folder") from None
+        fcntl.flock(stream, fcntl.LOCK_UN)
+
 
 def bench_folder(run, bench, corner):
     """The folder of one bench at one corner, the same under a signoff run and a signoff sim --out folder."""

@@ -245,6 +245,8 @@ def main(argv):
     found, failed = {}, []
     try:
         limits = records.Limits(options.limits)
+        if any(name != "duty_mismatch" for name in names):
+            records.check_finished(options.run)
     except RecordError as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1

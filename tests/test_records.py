@@ -1,3 +1,4 @@
+import fcntl
 import shutil
 import sys
 from pathlib import Path
@@ -17,6 +18,24 @@ CASES = Path(__file__).resolve().parent / "cases" / "plots"
 def run(tmp_path):
     shutil.copytree(CASES / "spec", tmp_path / "spec")
     return tmp_path
+
+
+# RUN FOLDER
+
+def test_a_run_still_writing_is_refused(run):
+    records.check_finished(run)
+    mark = run / ".signoff"
+    mark.write_text("")
+    records.check_finished(run)
+    with open(mark) as held:
+        fcntl.flock(held, fcntl.LOCK_EX)
+        with pytest.raises(RecordError, match="still writing"):
+            records.check_finished(run)
+
+
+def test_a_folder_without_spec_is_named(tmp_path):
+    with pytest.raises(RecordError, match="no spec folder"):
+        records.bench_folder(tmp_path, "stb", "tt")
 
 
 # MODEL
