@@ -66,6 +66,12 @@ class Limits:
                 return corner
         raise RecordError(f"{self.path}: no corner {name}")
 
+    def supply(self, corner):
+        value = self.corner(corner).get("vdd")
+        if value is None:
+            raise RecordError(f"{self.path}: corner {corner} has no vdd")
+        return float(value)
+
     def parameter(self, corner, name):
         value = self.corner(corner).get("params", {}).get(name)
         if value is None:

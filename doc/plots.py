@@ -65,7 +65,7 @@ def read_startup(options, limits):
     corners = options.startup_corners
     return {
         "limit_ns": limits.bound("startup.t_start_ns", "max"),
-        "corners": {corner: records.startup_records(options.run, corner, float(limits.corner(corner)["vdd"]) / 2) for corner in corners},
+        "corners": {corner: records.startup_records(options.run, corner, limits.supply(corner) / 2) for corner in corners},
     }
 
 
@@ -106,7 +106,7 @@ def draw_tuning(data, path):
     axes.set_xlim(low - margin, high + margin)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Tuning at five corners, core extracted")
+    axes.set_title("Tuning, core extracted")
     axes.legend(loc="upper left", ncol=2)
     save(drawing, path)
 
@@ -120,7 +120,7 @@ def draw_model_error(data, path):
         axes.plot(control, error, "o-", color=COLOURS[corner], markersize=4, label=corner)
     limit = data["limit_pct"]
     axes.axhline(limit, **LIMIT)
-    axes.axhline(-limit, **LIMIT, label=f"limit \u00b1{limit:g}%")
+    axes.axhline(-limit, **LIMIT, label=f"limit ±{limit:g}%")
     axes.axhline(0, color="0.6", linewidth=0.8)
     span = max(1.5 * limit, 1.1 * worst)
     axes.set_ylim(-span, span)
@@ -239,9 +239,11 @@ def main(argv):
         parser.error(f"no plot {', '.join(unknown)}; the plots are {', '.join(PLOTS)}")
     names = options.plots or list(PLOTS)
     options.corners = options.corners.split(",") if options.corners else list(CORNERS)
+    if set(options.corners) - set(CORNERS):
+        parser.error(f"--corners takes some of {', '.join(CORNERS)}")
     options.startup_corners = [corner for corner in STARTUP_CORNERS if corner in options.corners] or options.corners
 
-    # Every record is read before anything is drawn, so a missing one leaves no plot half remade
+    # Every record is read before anything is drawn, so that a missing one leaves the plots of the last run as they were
     found, failed = {}, []
     try:
         limits = records.Limits(options.limits)

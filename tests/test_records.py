@@ -182,6 +182,7 @@ def test_limits_by_figure_and_corner(tmp_path):
     assert limits.bound("supply.df_pct", "max") == 4.0
     assert limits.bound("supply.df_pct", "max", stretch=True) == 2.0
     assert (limits.parameter("tt", "vctrl_lo"), limits.parameter("tt", "vctrl_hi")) == (0.25, 0.8)
+    assert limits.supply("tt") == 1.2
     with pytest.raises(RecordError, match="no binding row"):
         limits.bound("startup.t_start_ns", "max")
     with pytest.raises(RecordError, match="no corner"):
