@@ -954,8 +954,8 @@ extracted, on the circuit of commit bd436c8, and will be drawn again from the CI
      - stb bench, five corners
      - least phase margin 70.97 deg (ff_cold, ``vctrl_lo``) to 80.52 deg (ff_hot)
    * - ``supply.png``
-     - supply bench, tt and ss_cold
-     - spread 0.236% (tt) and 0.613% (ss_cold)
+     - supply bench, five corners
+     - spread 0.133% (ss_hot) to 0.613% (ss_cold)
    * - ``startup.png``
      - startup bench, tt and ss_cold
      - 167.9 and 84.2 ns (tt), 182.5 and 92.4 ns (ss_cold), at ``vctrl_lo`` and ``vctrl_hi``
