@@ -43,12 +43,17 @@ def run_ngspice(folder, name, what):
         raise SimulationFailed(f"ngspice failed {what}; see {folder / name}.log")
 
 
-def simulate(label, control, volts, step="2p"):
-    """One transient of the whole VCO. Returns (time, clk_out, supply current) from the run's wrdata file."""
+def simulate(label, control, volts, step="2p", nodes=()):
+    """One transient of the whole VCO. Returns (time, clk_out, supply current) from the run's wrdata file.
+
+    Nodes named in nodes (for example "xvco.ph0p") are saved as well and come back as a fourth item, a dict
+    of their voltages by name.
+    """
     # One folder a run, since the tuning bench runs several at once
     folder = Path(setting("dir")) / label
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{label}.sp"
+    saved = " ".join(["v(clk_out)", "i(vsupply)", *(f"v({node})" for node in nodes)])
     deck.write_text("\n".join([
         f"vcobench {label}",
         f".include {os.path.abspath(setting('header'))}",
@@ -61,18 +66,20 @@ def simulate(label, control, volts, step="2p"):
         f".param vctrl={control} tkick=0 vdd_start={{vdd}} t_ramp=1 ring_start={0.7 * volts:.6g}",
         f".tran {step} {STOP} 0 {step}",
         ".control",
-        "save v(clk_out) i(vsupply)",
+        f"save {saved}",
         "run",
-        f"wrdata {label}.dat v(clk_out) i(vsupply)",
+        f"wrdata {label}.dat {saved}",
         ".endc",
         ".end",
         "",
     ]))
     run_ngspice(folder, label, f"in {label}")
     try:
-        time, values = read_wrdata(folder / f"{label}.dat", ("clk_out", "i(vsupply)"))
+        time, values = read_wrdata(folder / f"{label}.dat", ("clk_out", "i(vsupply)", *nodes))
     except MeasureError as error:
         raise SimulationFailed(f"{label}: {error}") from error
+    if nodes:
+        return time, values["clk_out"], values["i(vsupply)"], {node: values[node] for node in nodes}
     return time, values["clk_out"], values["i(vsupply)"]
 
 
