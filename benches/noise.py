@@ -101,15 +101,15 @@ def period_jitter(noise_rms, slope, stages=STAGES):
     return math.sqrt(2 * stages) * noise_rms / slope
 
 
-def resistor_ratio(output, input, celsius):
-    """Output noise power of a lone resistor against 4kTR, from its .noise densities with a current input.
+def resistor_ratio(output, referred, celsius):
+    """Output noise power of a lone resistor against 4kTR, from its output and input-referred .noise densities.
 
-    The resistor is driven by a noiseless current source, so output/input is R, and the ratio is
-    output * input / 4kT.
+    The resistor is driven by a noiseless current source, so output / referred is R, and the ratio is
+    output * referred / 4kT.
     """
-    if not (output > 0 and input > 0):
-        raise MeasureError(f"resistor noise densities {output!r} and {input!r} must be positive")
-    return output * input / (4 * BOLTZMANN * (celsius + 273.15))
+    if not (output > 0 and referred > 0):
+        raise MeasureError(f"resistor noise densities {output!r} and {referred!r} must be positive")
+    return output * referred / (4 * BOLTZMANN * (celsius + 273.15))
 
 
 # OPENED RING
@@ -178,6 +178,8 @@ def noise_deck(control, volts, level):
         f".include {ROOT}/benches/sources.sp",
         f"vsupply vdd 0 {volts}",
         f".param vctrl={control} vdd_start={{vdd}} t_ramp=1",
+        "* ngspice refuses .noise under KLU, so the solver is named",
+        ".options sparse",
         "",
         "* STAGE 1 AT ITS CROSSING",
         "* Both inputs sit at the crossing level of the running ring. The sources are noiseless, so stage 1's own",
@@ -267,7 +269,9 @@ def noise_bench():
     }
     for name in RESISTORS:
         _, densities = read_spectrum(folder / f"{name}.dat", ("onoise_spectrum", "inoise_spectrum"))
-        figures[f"{name}_noise_ratio"] = resistor_ratio(densities["onoise_spectrum"][0], densities["inoise_spectrum"][0], celsius)
+        output, referred = densities["onoise_spectrum"][0], densities["inoise_spectrum"][0]
+        figures[f"{name}_noise_ratio"] = resistor_ratio(output, referred, celsius)
+        figures[f"{name}_kohm"] = output / referred / 1e3
     figures["period_jitter_fs"] = period_jitter(noise, slope) * 1e15
     return figures
 

@@ -225,6 +225,7 @@ def test_bench_prints_the_jitter_of_its_noise_and_slope(corner, capsys, tmp_path
     assert float(printed["stage_noise_uv"]) == pytest.approx(rms * 1e6, rel=5e-3)
     assert float(printed["period_jitter_fs"]) == pytest.approx(math.sqrt(8) * rms / slope * 1e15, rel=1e-2)
     assert float(printed["rppd_noise_ratio"]) == pytest.approx(1.0, rel=1e-6)
+    assert float(printed["rhigh_kohm"]) == pytest.approx(5.0, rel=1e-6)
     deck = (tmp_path / "noise" / "noise.sp").read_text()
     assert "vringinp ringinp 0 dc 0.9 ac 1" in deck and "vringinn ringinn 0 dc 0.9\n" in deck
 
