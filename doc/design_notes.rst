@@ -934,3 +934,142 @@ Partial clk_out swing at the top at ss_cold
   Without mismatch, the same converter left the buffer output at VDD at ``vctrl_hi`` at ss_cold. The
   filtered tail (see the changes to the architecture) mends this.
 
+
+Jitter estimate
+---------------
+
+ngspice has no periodic noise analysis, and its devices make no noise in a transient. The period
+jitter of the running ring is therefore not simulated. The ``noise`` bench gives an estimate from
+``.noise`` on one stage at its DC crossing point, and every figure it prints is such an estimate.
+
+How the bench works
+~~~~~~~~~~~~~~~~~~~
+
+- The control for 1.2 GHz is searched as in the supply and power benches, and the found run also saves
+  ``ph0p``, ``ph0n``, ``ph3p`` and ``ph3n``.
+- The edge slope is the mean of abs(d(v(ph0p) - v(ph0n))/dt) over the last eight zero crossings of
+  stage 1's differential output, four rising and four falling, each by a central difference over 6 ps.
+  The crossing level is the mean common mode of stage 1's inputs at their own crossings.
+- The noise deck holds the whole VCO at the found control, with a copy of the netlist's ``vco_core`` in
+  which stage 1's pair gates are moved off ``ph3p`` and ``ph3n`` to two noiseless DC sources at the
+  crossing level. Every stage then sits at its crossing. The chain is open, so neither the oscillation
+  nor the common-mode latch of the ring can form. Stage 1 keeps its extracted wiring and its load,
+  stage 2, and ``vbp`` and ``vbn`` come from the bias path of the same corner and control.
+- ``.noise`` runs on v(ph0p, ph0n) from 1 MHz to 100 GHz at 20 points a decade with the Sparse 1.3
+  solver. Under ``option KLU`` ngspice 45 stops with "Noise simulation is not (yet) supported", so the
+  deck names the solver.
+
+The stage's integrated noise, the jitter of one edge and the period jitter are
+
+.. math::
+
+   \sigma_v^2 = S(f_0)\,f_0 + \int_{f_0}^{f_1} S(f)\,df, \qquad
+   \sigma_e = \frac{\sigma_v}{s}, \qquad
+   \sigma_T = \sqrt{2N}\,\sigma_e
+
+where S is the differential output noise density of stage 1 (V²/Hz), f\ :sub:`0` = 120 MHz (a tenth
+of the oscillation frequency), f\ :sub:`1` = 100 GHz, s is the edge slope and N = 4 is the number of
+stages. The bench fails when S at f\ :sub:`1` is still above a thousandth of S at f\ :sub:`0`, since
+the stage's own pole would then lie outside the sweep. The estimate assumes the following:
+
+- Noise is white. The density below f\ :sub:`0` is taken as flat at its value there, so the flicker
+  noise below f\ :sub:`0`, and its upconversion, are left out.
+- The noise of a stage at its DC crossing stands for its noise while it switches. No cyclostationary
+  weighting is applied.
+- The 2N transitions of a period are uncorrelated. Noise that the shared ``vbn`` and ``vbp`` carry to
+  every tail and load at once is counted only as it reaches one stage's differential output, and no
+  correlation between stages or from one period to the next is added.
+- The previous stage's noise is counted at its own edge, which is why stage 1's inputs are held by
+  noiseless sources.
+
+Results
+~~~~~~~
+
+Each column is one ``signoff sim signoff/vco.toml noise`` run at the named corner on commit 2e12856,
+with ``vco_core`` extracted with merged fingers (``make pex``) and the other blocks as schematics.
+``signoff`` labels the row "measured on the schematic" because those blocks are schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Control found (V)
+     - 0.4352
+     - 0.5372
+     - 0.4989
+     - 0.3800
+     - 0.3488
+   * - Frequency of the found run (GHz)
+     - 1.2001
+     - 1.1958
+     - 1.2001
+     - 1.2002
+     - 1.2008
+   * - Edge slope, ``slope_v_per_ns`` (V/ns)
+     - 4.960
+     - 6.063
+     - 5.027
+     - 4.682
+     - 3.090
+   * - Crossing level of stage 1's inputs (V)
+     - 0.898
+     - 0.710
+     - 0.774
+     - 1.033
+     - 1.105
+   * - Stage 1 output level at the DC crossing (V)
+     - 0.847
+     - 0.723
+     - 0.729
+     - 0.975
+     - 1.071
+   * - Integrated stage noise, ``stage_noise_uv`` (uV rms)
+     - 2048.7
+     - 2343.9
+     - 2216.7
+     - 1781.2
+     - 1754.4
+   * - Jitter of one edge, ``edge_jitter_fs`` (fs rms)
+     - 413.0
+     - 386.6
+     - 441.0
+     - 380.4
+     - 567.7
+   * - Period jitter, ``period_jitter_fs`` (fs rms)
+     - 1168.2
+     - 1093.5
+     - 1247.3
+     - 1076.0
+     - 1605.8
+
+ff_hot gives the largest figure because its swing is the smallest (``vbp`` is highest there), so its
+edges are the slowest. The stage's noise power falls to half of its value at f\ :sub:`0` between
+0.36 GHz (ss_cold) and 1.0 GHz (ff_hot). Below f\ :sub:`0` the density rises with flicker noise, by a
+factor of 1.32 to 1.45 from 100 MHz down to 10 MHz. From the same spectra, moving f\ :sub:`0` to 60 MHz
+raises the integrated noise by 0.1 to 0.4%, moving it to 240 MHz lowers it by 0.4 to 2.7%, and ending
+the integral at 30 GHz lowers it by about 1% at tt, ss_cold, ss_hot and ff_cold. At ff_hot the density
+at 30 GHz is still 4% of its value at f\ :sub:`0`, so the bench's own check refuses a sweep that ends
+there. The part below f\ :sub:`0` holds 7 to 18% of the noise power.
+
+The DC crossing of stage 1 lies 13 to 58 mV from the crossing level of the running ring, so stage 2,
+the load, sees a slightly different input common mode than it does in the ring.
+
+Each run took 67 to 83 s on one thread, almost all of it in the five transients of the search. The
+``.noise`` run itself takes about a second.
+
+Noise of the poly resistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same deck holds a lone 0.5/10 um ``rppd`` and a lone 0.5/10 um ``rhigh``, each driven by a
+noiseless current source at zero bias. The ratio of each one's output noise power to 4kTR at the
+corner's temperature, with R read as the ratio of output to input-referred density at 1 and 10 MHz, is
+printed as ``rppd_noise_ratio`` and ``rhigh_noise_ratio``. It is 1.000001 at every corner in the runs
+above, with R from 4.68 to 5.83 kOhm (``rppd``) and 19.6 to 47.5 kOhm (``rhigh``). The kit's R3
+resistors therefore make their thermal noise in ``.noise`` on these machines. At zero bias the check
+covers thermal noise only, not the models' flicker terms. The ring stages contain no resistors, and
+the resistors of the bias path reach stage 1's output only through ``vbp`` and ``vbn``.
