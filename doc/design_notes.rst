@@ -1059,6 +1059,10 @@ there. The part below f\ :sub:`0` holds 7 to 18% of the noise power.
 The DC crossing of stage 1 lies 13 to 58 mV from the crossing level of the running ring, so stage 2,
 the load, sees a slightly different input common mode than it does in the ring.
 
+The bench also runs on the schematic core, which has no wire loads since the core was drawn. With
+``--schematic`` at tt (commit 287b06a) it found 0.3958 V for 1.1956 GHz and gave a slope of
+4.904 V/ns, 2114.8 uV of stage noise and a period jitter of 1219.7 fs.
+
 Each run took 67 to 83 s on one thread, almost all of it in the five transients of the search. The
 ``.noise`` run itself takes about a second.
 
