@@ -18,7 +18,7 @@ from vcobench import ROOT, SimulationFailed, clock_frequency, run_ngspice, setti
 from waveform import MeasureError, read_wrdata
 
 FIT_CONTROLS = (0.25, 0.50, 0.75)
-CHECK_CONTROLS = (0.20, 0.30, 0.40, 0.60, 0.70, 0.85)
+CHECK_INNER = (0.30, 0.40, 0.60, 0.70)  # V, between the ends of the control range, which are checked too
 SWEEP_STEP = 0.01
 CURVE_STEP = 0.025
 TEMPERATURE_STEP = 25.0
@@ -208,8 +208,9 @@ def model_bench():
     ring = [(control, ring_frequency(f"fit{index}", control)) for index, control in enumerate(FIT_CONTROLS)]
     parameters = fit(sweeps, ring)
 
+    checks = (c["vctrl_lo"],) + CHECK_INNER + (c["vctrl_hi"],)
     curve = list(np.round(np.arange(c["vctrl_lo"], c["vctrl_hi"] + CURVE_STEP / 2, CURVE_STEP), 6))
-    controls = sorted(set(curve) | set(CHECK_CONTROLS))
+    controls = sorted(set(curve) | set(checks))
     output = run_model(folder, parameters, controls, c)
     model = {round(control, 6): hertz for control, hertz in output["frequency"]}
     for control, hertz in model.items():
@@ -217,7 +218,7 @@ def model_bench():
         if abs(hertz / expected - 1) > AGREEMENT:
             raise SimulationFailed(f"Icarus gives {hertz:.6g} Hz at {control} V and the fit {expected:.6g} Hz")
 
-    transistor = {control: ring_frequency(f"check{index}", control) for index, control in enumerate(CHECK_CONTROLS)}
+    transistor = {control: ring_frequency(f"check{index}", control) for index, control in enumerate(checks)}
     errors = {control: 100 * (model[round(control, 6)] / hertz - 1) for control, hertz in transistor.items()}
 
     with open(folder / "model.csv", "w", newline="") as handle:
@@ -236,6 +237,8 @@ def model_bench():
         label = f"{round(control * 1000)}mv"
         figures[f"f_transistor_{label}_ghz"] = hertz / 1e9
         figures[f"f_model_{label}_ghz"] = model[round(control, 6)] / 1e9
+    figures["f_model_lo_ghz"] = model[round(c["vctrl_lo"], 6)] / 1e9
+    figures["f_model_hi_ghz"] = model[round(c["vctrl_hi"], 6)] / 1e9
     for control, hertz in ring:
         figures[f"f_fit_{round(control * 1000)}mv_ghz"] = hertz / 1e9
     p = parameters

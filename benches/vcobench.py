@@ -43,6 +43,70 @@ def run_ngspice(folder, name, what):
         raise SimulationFailed(f"ngspice failed {what}; see {folder / name}.log")
 
 
+BLOCK_SUPPLIES = {"xbias": "vdd_bias", "xota": "vdd_ota", "xcore": "vdd_core", "xd2s": "vdd_converter"}
+
+
+def split_top(text):
+    """The top netlist (spice/vco.sp) with each block on its own supply pin, so that a bench can read the current by block."""
+    lines, found = [], set()
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "vco"]:
+            line = " ".join([".subckt vco_split", *BLOCK_SUPPLIES.values(), *words[3:]])
+        elif words[:2] == [".ends", "vco"]:
+            line = ".ends vco_split"
+        elif words and words[0] in BLOCK_SUPPLIES:
+            if words[1] != "vdd":
+                raise SimulationFailed(f"spice/vco.sp: {words[0]} does not take vdd as its first node")
+            line = " ".join([words[0], BLOCK_SUPPLIES[words[0]], *words[2:]])
+            found.add(words[0])
+        lines.append(line)
+    text = "\n".join(lines) + "\n"
+    if text.count("vco_split") != 2 or found != set(BLOCK_SUPPLIES):
+        raise SimulationFailed("spice/vco.sp: the top could not be split by block")
+    return text
+
+
+def simulate_by_block(label, control, volts):
+    """One transient of the whole VCO with each block's supply current read on its own.
+
+    Returns (time, clk_out, {block: supply current}).
+    """
+    folder = Path(setting("dir")) / label
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "vco_split.sp").write_text(split_top((ROOT / "spice/vco.sp").read_text()))
+    currents = [f"i(v{supply})" for supply in BLOCK_SUPPLIES.values()]
+    saved = " ".join(["v(clk_out)", *currents])
+    meters = [f"v{supply} vdd {supply} 0" for supply in BLOCK_SUPPLIES.values()]
+    (folder / f"{label}.sp").write_text("\n".join([
+        f"vcobench {label}",
+        f".include {os.path.abspath(setting('header'))}",
+        f".include {os.path.abspath(setting('netlist'))}",
+        ".include vco_split.sp",
+        f".include {ROOT}/benches/sources.sp",
+        f".include {ROOT}/benches/running.sp",
+        f"vsupply vdd 0 {volts}",
+        *meters,
+        f"xvco {' '.join(BLOCK_SUPPLIES.values())} 0 vctrl iref clk_out vco_split",
+        f".include {ROOT}/benches/kick.sp",
+        f".param vctrl={control} tkick=0 vdd_start={{vdd}} t_ramp=1 ring_start={0.7 * volts:.6g}",
+        f".tran 2p {STOP} 0 2p",
+        ".control",
+        f"save {saved}",
+        "run",
+        f"wrdata {label}.dat {saved}",
+        ".endc",
+        ".end",
+        "",
+    ]))
+    run_ngspice(folder, label, f"in {label}")
+    try:
+        time, values = read_wrdata(folder / f"{label}.dat", ("clk_out", *currents))
+    except MeasureError as error:
+        raise SimulationFailed(f"{label}: {error}") from error
+    return time, values["clk_out"], {block: values[f"i(v{supply})"] for block, supply in BLOCK_SUPPLIES.items()}
+
+
 def simulate(label, control, volts, step="2p", nodes=()):
     """One transient of the whole VCO. Returns (time, clk_out, supply current) from the run's wrdata file.
 
@@ -148,7 +212,14 @@ def power_bench():
     _, time, clock, current = runs.last
     # ngspice gives a source's delivered current as negative
     mean = mean_over_periods(time, current, clock, volts / 2, CYCLES)
-    return {"vctrl_v": result.x, "f_ghz": result.f / 1e9, "idd_ma": -1e3 * mean}
+    figures = {"vctrl_v": result.x, "f_ghz": result.f / 1e9, "idd_ma": -1e3 * mean}
+
+    # The meters sit between vsupply and each block, so each reads the current that the block draws as positive.
+    time, clock, blocks = simulate_by_block("blocks", result.x, volts)
+    for block, name in (("xbias", "bias"), ("xota", "ota"), ("xcore", "core"), ("xd2s", "converter")):
+        figures[f"idd_{name}_ua"] = 1e6 * mean_over_periods(time, blocks[block], clock, volts / 2, CYCLES)
+    figures["idd_blocks_ma"] = sum(figures[f"idd_{name}_ua"] for name in ("bias", "ota", "core", "converter")) / 1e3
+    return figures
 
 
 def tuning_bench():

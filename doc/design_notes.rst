@@ -1108,3 +1108,213 @@ above, with R from 4.68 to 5.83 kOhm (``rppd``) and 19.6 to 47.5 kOhm (``rhigh``
 resistors therefore make their thermal noise in ``.noise`` on these machines. At zero bias the check
 covers thermal noise only, not the models' flicker terms. The ring stages contain no resistors, and
 the resistors of the bias path reach stage 1's output only through ``vbp`` and ``vbn``.
+
+Real-number model
+-----------------
+
+``model/vco.sv`` gives the ring frequency from the control voltage, the supply and the temperature,
+and toggles ``clk`` with each half period at the frequency of the inputs at its start. Its laws follow
+the signal path of the circuit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Law
+     - Parameters
+   * - Control device
+     - EKV in forward saturation with its source on the degeneration resistor,
+       v = V\ :sub:`T` + n (I R + 2 U\ :sub:`T` ln(exp(sqrt(I / I\ :sub:`S`)) - 1)), solved for I by
+       bisection, then limited to I / (1 + (I / I\ :sub:`H`)\ :sup:`p`)\ :sup:`1/p` where the stage
+       leaves saturation
+     - ``V_THRESHOLD``, ``SLOPE_FACTOR``, ``R_DEGENERATION``, ``I_SPECIFIC``, ``I_HEADROOM``,
+       ``HEADROOM_SHARPNESS``
+   * - Copy and one-way mirror
+     - the copy carries the same law at ``V_REFERENCE``, and the mirror passes
+       D = (x + sqrt(x\ :sup:`2` + 4 w\ :sup:`2`)) / 2 of the difference x
+     - ``V_REFERENCE``, ``KNEE``
+   * - Sink, floor and replica
+     - I\ :sub:`tail` = I\ :sub:`floor` + G (D / 10 uA)\ :sup:`e`
+     - ``I_FLOOR_TAIL``, ``TAIL_GAIN``, ``GAIN_EXPONENT``
+   * - Swing diode
+     - V\ :sub:`sw` = V\ :sub:`0` + V\ :sub:`1` (I\ :sub:`tail` / 100 uA)\ :sup:`k`
+     - ``V_LOAD_THRESHOLD``, ``SWING_TERM``, ``SWING_EXPONENT``
+   * - Symmetric-load stage
+     - t\ :sub:`d` = (C\ :sub:`0` + C\ :sub:`1` V\ :sub:`sw`) V\ :sub:`sw` / I\ :sub:`tail` + t\ :sub:`0`,
+       and f = 1 / (2 N t\ :sub:`d`) with N = 4
+     - ``C_NODE``, ``C_SWING``, ``T_OFFSET``
+   * - Supply and temperature
+     - the tail current scales by exp(a (VDD - VDD\ :sub:`fit`) + b (T - T\ :sub:`fit`)) and the swing
+       moves by c (VDD - VDD\ :sub:`fit`) + d (T - T\ :sub:`fit`)
+     - ``CURRENT_SUPPLY``, ``CURRENT_TEMP``, ``SWING_SUPPLY``, ``SWING_TEMP``
+
+Below ``VDD_RUN`` (0.9 V, not fitted) the clock is held low, since the replica loop cannot bias the ring
+there. The model holds no start-up time, and its supply and temperature terms are linear about the fit
+conditions, so they stand for the corner's own neighbourhood.
+
+The sink's current gain is not the mirror ratio of 2. With the sink drains held near 0.2 V by the
+cascodes, the gain falls from 2.05 to 1.68 as the difference current rises from 1 to 22 uA at tt, and
+the tail-to-diode ratio moves from 8.24 to 8.02 (a DC deck of the same blocks at tt, circuit of commit bd436c8). A fixed ratio
+would miss the tail current by up to 18%, so the law takes the gain as a power of the difference
+current, with exponents of 0.93 to 0.95.
+
+How the model bench fits it
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``model`` command bench (``benches/model.py``, with the fits in ``benches/modelfit.py``) runs at
+each corner as follows.
+
+- Block sweeps. ``vco_bias``, ``vco_ota`` and the extracted ``vco_core`` close the replica loop, and a
+  probe stage (``spice/vco_delay.sp``) wired as the replica has its own supply ammeter, so its current
+  is the tail current that the loop sets. vctrl is swept from ``vctrl_lo`` to ``vctrl_hi`` in 10 mV
+  steps at the corner, at ``vdd_lo`` and ``vdd_hi`` with the reference at the corner's vdd, and at two
+  temperatures 25 K apart inside -40 to 125 C. The drain currents of ``xcontrol`` and ``xcopy`` in
+  ``vco_bias`` are read by name.
+- Fits. The EKV law is fitted on the control device's current below 60% of its largest value, with the
+  slope factor held to 1.0 to 1.5, and the headroom limit on the whole sweep. The reference, the knee,
+  the floor, the gain and its exponent are fitted on the tail current in relative error, the swing law on
+  the probe's swing, and the supply and temperature terms as mean slopes between the sweeps.
+- Ring runs. Three runs of the whole VCO at 0.25, 0.50 and 0.75 V fix C\ :sub:`0`, C\ :sub:`1` and
+  t\ :sub:`0`.
+- The parameters are written to ``vco_params.svh`` in the run folder, Icarus compiles the model with
+  ``-Wall`` (any warning fails the bench) and ``model/vco_measure.sv`` reads its clock at every control
+  of the check and of a 25 mV curve, searches the 1.2 GHz control, sweeps the supply and runs a 10 us
+  supply ramp. The bench fails if Icarus and the fit's own arithmetic differ by more than 0.2%.
+- Check. Whole-VCO runs at ``vctrl_lo``, 0.30, 0.40, 0.60, 0.70 V and ``vctrl_hi``, none of which the
+  fit used, read at clk_out. ``f_error_pct`` is the largest abs(f_model / f_transistor - 1).
+
+Nine transients of 30 ns a corner take about 150 s on one thread. The block sweeps, the fits and Icarus
+take a few seconds.
+
+Attempts
+~~~~~~~~
+
+The first fit subtracted the copy's measured current from the control law, turned the one-way mirror
+on as a softplus, and fixed the stage delay by C\ :sub:`0` and C\ :sub:`1` from runs at 0.40 and
+0.65 V. It gave ``f_error_pct`` of 1.42 (tt), 4.38 (ss_cold, at ``vctrl_hi``), 2.75 (ss_hot), 0.82
+(ff_cold) and 3.53% (ff_hot, at ``vctrl_lo``), model bench at each corner on the working tree before
+commit 6295b70. There were two causes.
+
+- The knee. A 1% error of the control law, subtracted from the measured copy current, became up to 3%
+  of tail current near the knee, and the softplus turned on too sharply at the hot corners. Fitting the
+  reference as a voltage, so that the copy goes through the same law, and a hyperbolic turn-on brought
+  the tail law's error against the block sweep to 0.23 to 0.59%, and 1.42% at ff_hot at ``vctrl_hi``.
+- The slow corners' top. At ss the tails leave saturation at the crossing at high current, which the
+  replica never shows, so the two-term delay law fitted in mid-range runs 2 to 4% fast at
+  ``vctrl_hi``. A constant delay offset, fitted with the two capacitances from runs at 0.25, 0.50 and
+  0.75 V, holds it. The offset comes out at 9.5 to 11.1 ps at ss_cold, ss_hot and ff_hot, and below
+  1 ps at tt and ff_cold, where the fit puts the change into C\ :sub:`1` instead.
+
+Results
+~~~~~~~
+
+Model bench at each corner on commit 6295b70, ``vco_core`` extracted with merged fingers and the other
+blocks as schematics. The frequencies are read at clk_out in the transistor runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``f_error_pct`` (%)
+     - 0.15
+     - 1.27
+     - 0.72
+     - 0.76
+     - 0.80
+   * - Transistors at ``vctrl_lo`` / ``vctrl_hi`` (GHz)
+     - 0.332 / 2.628
+     - 0.244 / 2.046
+     - 0.344 / 2.138
+     - 0.343 / 2.971
+     - 0.592 / 2.911
+   * - Model at ``vctrl_lo`` / ``vctrl_hi`` (GHz)
+     - 0.331 / 2.628
+     - 0.244 / 2.072
+     - 0.343 / 2.153
+     - 0.343 / 2.990
+     - 0.597 / 2.935
+   * - ``r_degeneration_kohm``
+     - 18.60
+     - 19.01
+     - 22.21
+     - 15.97
+     - 17.77
+   * - ``v_reference_v``
+     - 0.264
+     - 0.269
+     - 0.302
+     - 0.233
+     - 0.260
+   * - ``i_floor_tail_ua``
+     - 23.9
+     - 21.6
+     - 25.1
+     - 23.8
+     - 33.0
+   * - ``c_node_ff``, ``c_swing_ff_per_v``
+     - 13.95, 14.50
+     - 20.43, -1.31
+     - 20.14, 0.29
+     - 12.97, 17.96
+     - 24.56, -6.19
+   * - ``law_error_pct`` (tail law against the block sweep)
+     - 0.51
+     - 0.23
+     - 0.57
+     - 0.59
+     - 1.42
+   * - Model's 1.2 GHz control (V)
+     - 0.435
+     - 0.540
+     - 0.499
+     - 0.381
+     - 0.350
+   * - ``model_supply_df_pct`` (%)
+     - 0.17
+     - 0.12
+     - 0.19
+     - 0.26
+     - 0.65
+
+The model's 1.2 GHz control at tt, 0.435 V, is the one that the supply bench's search finds on the
+transistors. The model's supply shift holds only what the block sweeps see, which is the bias path and
+the replica at DC. The supply bench on the transistors gives 0.24 (tt), 0.61 (ss_cold), 0.13 (ss_hot),
+0.39 (ff_cold) and 0.25% (ff_hot) (CI run of commit 886996c), so the model leaves out the crossing
+starvation of the ring at ss_cold and overstates the shift at ff_hot, where the DC tail current rises
+3.7% a volt. The model's supply figure is therefore not a substitute for the supply row.
+
+Model testbench
+~~~~~~~~~~~~~~~
+
+``make model-test`` (part of ``make check``) compiles ``model/vco_tb.sv`` with ``-Wall`` and fails on
+any warning, any failed check or any unknown value on a clock. It checks a known answer (a 100 uA floor,
+a 0.45 V swing and 20 fF give exactly 720 ps), a supply step and a 10 K step against the same answer
+scaled by their terms, the clock held low below ``VDD_RUN`` and its restart, the first edge at half a
+period from time zero, rising tuning over 0.2 to 0.85 V with the typical parameters, and the 1.2 GHz
+control. The typical parameters are ``model/vco_params_tt.svh``, which ``make model-params`` copies
+from a run of the model bench at tt.
+
+It also records a supply ramp that is too long for transistors in CI: 20 us from 1.08 to 1.32 V with a
+ripple of 15 mV peak at 20 MHz, at the 1.2 GHz control, each period read on its own. With the
+parameters of the model bench at tt on commit 6295b70 the frequency stayed within 1.1988 to
+1.2012 GHz, a deviation of 0.194% of 1.2 GHz. The model bench prints the same record over 10 us at each
+corner as ``ramp_df_pct``: 0.19 (tt), 0.14 (ss_cold), 0.22 (ss_hot), 0.29 (ff_cold) and 0.72%
+(ff_hot). Like the model's supply figure, it holds the bias path's share only.
+
+Planted circuit fault of the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/faults/copy_mirror_wrong_node.patch`` wires the copy mirror's output to the sink diode's gate
+in place of the difference node, so the copy current is added to the control current rather than
+subtracted. In model bench runs at tt and ff_hot on a patched copy of commit 6295b70, the fitted floor of the tail current
+rose from 33.0 to 241.7 uA and the model's frequency at ``vctrl_lo`` from 0.597 to 2.465 GHz
+(transistors 2.404 GHz), while ``f_error_pct`` stayed at 2.56%. At tt the tail law could not follow the
+added current, the fitted node capacitance came out negative and the bench gave no figure. The project
+rows ``model_f_low`` and ``model_f_high`` in ``signoff/vco.toml`` hold the model's own frequencies at the
+ends of the control range to the specification's 0.8 and 1.6 GHz, and the fault entry expects
+``model_f_low`` to fail.

@@ -50,11 +50,24 @@ def test_supply_spread_is_positive_when_frequency_falls_with_supply(corner):
     assert vcobench.supply_bench()["df_pct"] == pytest.approx(1.0, rel=0.05)
 
 
+BLOCK_CURRENTS = {"xbias": 60e-6, "xota": 20e-6, "xcore": 900e-6, "xd2s": 320e-6}
+
+
+def fake_blocks(label, control, volts):
+    time, clock = square(tuning_curve(control, volts), 0.5, volts)
+    return time, clock, {block: numpy.full_like(time, current) for block, current in BLOCK_CURRENTS.items()}
+
+
 def test_power_is_positive_supply_current_in_milliamperes(corner):
     corner.setattr(vcobench, "simulate", fake(tuning_curve, current=-1.3e-3))
+    corner.setattr(vcobench, "simulate_by_block", fake_blocks)
     figures = vcobench.power_bench()
     assert figures["f_ghz"] == pytest.approx(1.2, rel=0.005)
     assert figures["idd_ma"] == pytest.approx(1.3, rel=0.01)
+    assert figures["idd_core_ua"] == pytest.approx(900, rel=1e-6)
+    assert figures["idd_converter_ua"] == pytest.approx(320, rel=1e-6)
+    assert figures["idd_bias_ua"] == pytest.approx(60, rel=1e-6)
+    assert figures["idd_blocks_ma"] == pytest.approx(1.3, rel=1e-6)
 
 
 def test_duty_reads_high_time_not_low_time(corner):
@@ -176,3 +189,26 @@ def test_tuning_names_each_frequency_by_its_control(corner):
     assert len(figures) == 14
     assert figures["f_200mv_ghz"] == pytest.approx(0.48, rel=0.005)
     assert figures["f_850mv_ghz"] == pytest.approx(2.04, rel=0.005)
+
+
+# CURRENT BY BLOCK
+
+TOP = (Path(__file__).resolve().parents[1] / "spice/vco.sp").read_text()
+
+
+def test_split_top_gives_each_block_its_supply():
+    text = vcobench.split_top(TOP)
+    assert ".subckt vco_split vdd_bias vdd_ota vdd_core vdd_converter vss vctrl iref clk_out" in text
+    assert "xcore vdd_core vss vbp vbn rep" in text
+    assert "xd2s vdd_converter vss ph3p ph3n clk_out vco_d2s" in text
+    assert " vdd " not in text.replace("vdd_", "")
+
+
+def test_split_top_refuses_a_block_off_vdd():
+    with pytest.raises(vcobench.SimulationFailed):
+        vcobench.split_top(TOP.replace("xota vdd vss", "xota vss vdd"))
+
+
+def test_split_top_refuses_a_top_without_its_blocks():
+    with pytest.raises(vcobench.SimulationFailed):
+        vcobench.split_top("\n".join(line for line in TOP.splitlines() if not line.startswith("xd2s")))
