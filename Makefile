@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all tuning test model-test model-params layout pex rules picture plots check signoff crossings crossings-all duty-mismatch lock clean
+.PHONY: all tuning test model-test model-params layout pex rules picture plots datasheet check signoff crossings crossings-all duty-mismatch lock clean
 
 all: tuning
 
@@ -66,9 +66,15 @@ signoff: layout pex
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
+		cp spec/values.csv build/signoff/$$(basename $$config .toml).values.csv || exit 1; \
 	done
 
 check: test model-test rules signoff
+
+# Tables of doc/datasheet.rst from a finished make signoff, which this target reads and never starts
+DATASHEET_RUN ?= the CI run
+datasheet:
+	$(PYTHON) doc/datasheet.py --name "$(DATASHEET_RUN)"
 
 # Crossings of the corners, outside CI, one bench at a time
 CROSSING_BENCH ?= startup

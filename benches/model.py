@@ -133,6 +133,11 @@ def fit(sweeps, ring):
     delay = modelfit.fit_delay(tails, modelfit.swing(tails, parameters), [hertz for _, hertz in ring])
     for name, value in delay.items():
         setattr(parameters, name, value)
+
+    # The node capacitance and the offset may take either sign in the fit, but every stage delay must be positive.
+    frequencies = modelfit.frequency(vctrl, parameters)
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise FitError("the fitted stage delay is not positive over the control range")
     return parameters.check()
 
 

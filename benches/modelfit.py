@@ -55,7 +55,7 @@ class Parameters:
             if not math.isfinite(value):
                 raise FitError(f"{field.name} is not finite")
         positive = ("slope_factor", "r_degeneration", "i_specific", "i_headroom", "headroom_sharpness", "v_reference",
-                    "knee", "i_floor_tail", "tail_gain", "gain_exponent", "swing_term", "swing_exponent", "c_node")
+                    "knee", "i_floor_tail", "tail_gain", "gain_exponent", "swing_term", "swing_exponent")
         for name in positive:
             if getattr(self, name) <= 0:
                 raise FitError(f"{name} = {getattr(self, name):g} is not positive")

@@ -268,3 +268,58 @@ def duty_samples(path):
     if not found:
         raise RecordError(f"{path}: no samples")
     return {corner: sorted(samples) for corner, samples in found.items()}
+
+
+# SIGNOFF VALUES AND BENCH FIGURES
+
+VALUES_HEADER = ("row", "where", "value", "unit", "netlist")
+FIGURE_LINE = re.compile(r"^(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>\S+)\s*$")
+
+
+def read_values(path):
+    """Rows of a spec/values.csv that signoff wrote, as {row: [(where, value)]}, with each row's unit."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise RecordError(f"{path}: cannot read ({error.strerror})") from None
+    rows = list(csv.reader(line for line in lines if line.strip()))
+    if not rows or tuple(cell.strip() for cell in rows[0]) != VALUES_HEADER:
+        raise RecordError(f"{path}: header is not {','.join(VALUES_HEADER)}")
+    values, units = {}, {}
+    for number, row in enumerate(rows[1:], 2):
+        if len(row) != len(VALUES_HEADER):
+            raise RecordError(f"{path}:{number}: {len(row)} columns, expected {len(VALUES_HEADER)}")
+        name, where, value, unit, _ = (cell.strip() for cell in row)
+        values.setdefault(name, []).append((where, _number(value, f"{path}:{number}")))
+        units[name] = unit
+    if not values:
+        raise RecordError(f"{path}: no rows")
+    return values, units
+
+
+def spread(entries):
+    """Least, typical (the value at tt) and greatest of a row's entries, with where the extremes lie."""
+    if not entries:
+        raise RecordError("a row with no entries")
+    least = min(entries, key=lambda entry: entry[1])
+    greatest = max(entries, key=lambda entry: entry[1])
+    typical = [value for where, value in entries if where == "tt"]
+    return least, (typical[0] if typical else None), greatest
+
+
+def bench_figures(run, bench, corner):
+    """Figures that a bench printed at one corner, from its command.log (command benches) or post.log and run.log."""
+    folder = bench_folder(run, bench, corner)
+    logs = [folder / name for name in ("command.log", "post.log", "run.log") if (folder / name).is_file()]
+    if not logs:
+        raise RecordError(f"{folder}: no command.log, post.log or run.log")
+    figures = {}
+    for log in logs:
+        for line in log.read_text().splitlines():
+            match = FIGURE_LINE.match(line.strip())
+            if match:
+                figures[match["name"]] = _number(match["value"], f"{log}: {match['name']}")
+    if not figures:
+        raise RecordError(f"{folder}: no figure printed")
+    return figures

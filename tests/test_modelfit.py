@@ -183,9 +183,23 @@ def test_same_swing_twice_fails():
         modelfit.fit_delay([1e-4, 2e-4], [0.5, 0.6], [1e9, 2e9])
 
 
-def test_negative_capacitance_fails_the_check():
+def test_negative_delay_fails_the_fit():
+    p = parameters()
+    control, tail, volts = _synthetic(p)
+    copy = float(modelfit.control_current(p.v_reference, p)[0])
+    sweep = {"vctrl": CONTROLS, "vdd": 1.2, "temp": 27.0, "tail": tail, "swing": volts, "control": control,
+             "copy": np.full_like(CONTROLS, copy)}
+    sweeps = {name: dict(sweep, vdd=1.2 + 0.1 * (name == "supply_high"), temp=27.0 + 10 * (name == "temp_high"))
+              for name in model.SWEEPS}
+    # A ring that slows as its current rises has no law of positive delays.
+    ring = [(0.25, 2.0e9), (0.5, 1.0e9), (0.75, 0.2e9)]
     with pytest.raises(FitError):
-        parameters(c_node=-1e-15).check()
+        model.fit(sweeps, ring)
+
+
+def test_negative_floor_fails_the_check():
+    with pytest.raises(FitError):
+        parameters(i_floor_tail=-1e-6).check()
     assert all(hasattr(parameters(), field.name) for field in fields(Parameters))
 
 
