@@ -1311,10 +1311,33 @@ Planted circuit fault of the model
 
 ``tests/faults/copy_mirror_wrong_node.patch`` wires the copy mirror's output to the sink diode's gate
 in place of the difference node, so the copy current is added to the control current rather than
-subtracted. In model bench runs at tt and ff_hot on a patched copy of commit 6295b70, the fitted floor of the tail current
-rose from 33.0 to 241.7 uA and the model's frequency at ``vctrl_lo`` from 0.597 to 2.465 GHz
-(transistors 2.404 GHz), while ``f_error_pct`` stayed at 2.56%. At tt the tail law could not follow the
-added current, the fitted node capacitance came out negative and the bench gave no figure. The project
-rows ``model_f_low`` and ``model_f_high`` in ``signoff/vco.toml`` hold the model's own frequencies at the
-ends of the control range to the specification's 0.8 and 1.6 GHz, and the fault entry expects
-``model_f_low`` to fail.
+subtracted. The model's law subtracts the copy, so it cannot follow such a circuit. Model bench runs on
+a patched copy of commit f98ff7d gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``f_error_pct`` (%)
+     - Model at ``vctrl_lo`` (GHz)
+     - Fitted floor of the tail current (uA)
+   * - tt
+     - 4.78
+     - 1.171
+     - not read
+   * - ss_hot
+     - 5.87
+     - 1.530
+     - not read
+   * - ff_hot (commit 6295b70)
+     - 2.56
+     - 2.465 (transistors 2.404)
+     - 241.7 (33.0 without the fault)
+
+The fault entry expects the ``model`` row to fail. The project rows ``model_f_low`` and
+``model_f_high`` in ``signoff/vco.toml`` hold the model's own frequencies at the ends of the control
+range to the specification's 0.8 and 1.6 GHz, and ``model_f_low`` fails under the fault as well. On
+commit 6295b70 the fit refused the faulted circuit at tt and ss_hot, because it required a positive
+node capacitance. The fit now requires only positive stage delays over the control range, since the
+slow corners' fits put part of the delay into the offset and leave the capacitance terms of either
+sign.
