@@ -12,10 +12,13 @@ if ! python3 -c 'import numpy, pytest, klayout.db, matplotlib' 2>/dev/null; then
 		python3 -m pip install -q --break-system-packages pytest numpy klayout matplotlib
 fi
 
+# Icarus Verilog 13 comes with the machine. Debian's own is older, and is installed only where none is found.
+command -v iverilog >/dev/null || apt-get install -y -qq iverilog >/dev/null
+
 # TOOLS ON THE MACHINE
 # ngspice 45 with OSDI, Magic, KLayout, the IHP SG13G2 kit and signoff come with the machine, and no registry serves them.
 missing=0
-for tool in ngspice magic klayout signoff; do
+for tool in ngspice magic klayout signoff iverilog vvp; do
 	command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; missing=1; }
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "missing kit: ${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" >&2; missing=1; }

@@ -153,9 +153,9 @@ def write_parameters(path, parameters, corner_name):
 
 def run_model(folder, parameters, controls, c):
     write_parameters(folder / "vco_params.svh", parameters, setting("corner"))
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(folder), "-o", str(folder / "model.vvp"),
-                               str(ROOT / "model/vco.sv"), str(ROOT / "model/vco_measure.sv")],
-                              capture_output=True, text=True, timeout=300)
+    command = ["iverilog", "-g2012", "-Wall", "-I", str(folder), "-I", str(ROOT / "model"), "-o", str(folder / "model.vvp"),
+               str(ROOT / "model/vco.sv"), str(ROOT / "model/vco_measure.sv")]
+    compiled = subprocess.run(command, capture_output=True, text=True, timeout=300)
     (folder / "iverilog.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode or compiled.stdout.strip() or compiled.stderr.strip():
         raise SimulationFailed(f"iverilog failed or warned; see {folder / 'iverilog.log'}")

@@ -104,8 +104,8 @@ def bench_folder(run, bench, corner):
     return folder
 
 
-def read_table(path, header, least_rows=2):
-    """Columns of a CSV file with exactly the given header, as float arrays keyed by name."""
+def csv_rows(path, header):
+    """(line number, stripped cells) of each data row of a CSV file with exactly the given header."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -114,13 +114,20 @@ def read_table(path, header, least_rows=2):
     rows = list(csv.reader(line for line in lines if line.strip()))
     if not rows or tuple(cell.strip() for cell in rows[0]) != tuple(header):
         raise RecordError(f"{path}: header is not {','.join(header)}")
-    if len(rows) - 1 < least_rows:
-        raise RecordError(f"{path}: {len(rows) - 1} data rows, need {least_rows}")
-    data = []
+    found = []
     for number, row in enumerate(rows[1:], 2):
         if len(row) != len(header):
             raise RecordError(f"{path}:{number}: {len(row)} columns, expected {len(header)}")
-        data.append([_number(cell.strip(), f"{path}:{number}") for cell in row])
+        found.append((number, [cell.strip() for cell in row]))
+    return found
+
+
+def read_table(path, header, least_rows=2):
+    """Columns of a CSV file with exactly the given header, as float arrays keyed by name."""
+    rows = csv_rows(path, header)
+    if len(rows) < least_rows:
+        raise RecordError(f"{path}: {len(rows)} data rows, need {least_rows}")
+    data = [[_number(cell, f"{path}:{number}") for cell in row] for number, row in rows]
     columns = numpy.array(data).T
     return {name: columns[index] for index, name in enumerate(header)}
 
@@ -278,19 +285,8 @@ FIGURE_LINE = re.compile(r"^(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>\S+)\s*$")
 
 def read_values(path):
     """Rows of a spec/values.csv that signoff wrote, as {row: [(where, value)]}, with each row's unit."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise RecordError(f"{path}: cannot read ({error.strerror})") from None
-    rows = list(csv.reader(line for line in lines if line.strip()))
-    if not rows or tuple(cell.strip() for cell in rows[0]) != VALUES_HEADER:
-        raise RecordError(f"{path}: header is not {','.join(VALUES_HEADER)}")
     values, units = {}, {}
-    for number, row in enumerate(rows[1:], 2):
-        if len(row) != len(VALUES_HEADER):
-            raise RecordError(f"{path}:{number}: {len(row)} columns, expected {len(VALUES_HEADER)}")
-        name, where, value, unit, _ = (cell.strip() for cell in row)
+    for number, (name, where, value, unit, _) in csv_rows(path, VALUES_HEADER):
         values.setdefault(name, []).append((where, _number(value, f"{path}:{number}")))
         units[name] = unit
     if not values:

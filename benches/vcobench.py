@@ -67,66 +67,21 @@ def split_top(text):
     return text
 
 
-def simulate_by_block(label, control, volts):
-    """One transient of the whole VCO with each block's supply current read on its own.
+def transient(label, lines, vectors, volts, control, step="2p"):
+    """Writes and runs one transient deck of the whole VCO in its own folder, and reads the vectors it saves.
 
-    Returns (time, clk_out, {block: supply current}).
+    lines hold the deck's own part: the top, its supplies and its fixture. vectors maps each name read
+    back to the vector that ngspice saves for it.
     """
     folder = Path(setting("dir")) / label
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "vco_split.sp").write_text(split_top((ROOT / "spice/vco.sp").read_text()))
-    currents = [f"i(v{supply})" for supply in BLOCK_SUPPLIES.values()]
-    saved = " ".join(["v(clk_out)", *currents])
-    meters = [f"v{supply} vdd {supply} 0" for supply in BLOCK_SUPPLIES.values()]
+    saved = " ".join(vectors.values())
     (folder / f"{label}.sp").write_text("\n".join([
         f"vcobench {label}",
         f".include {os.path.abspath(setting('header'))}",
         f".include {os.path.abspath(setting('netlist'))}",
-        ".include vco_split.sp",
-        f".include {ROOT}/benches/sources.sp",
+        *lines,
         f".include {ROOT}/benches/running.sp",
-        f"vsupply vdd 0 {volts}",
-        *meters,
-        f"xvco {' '.join(BLOCK_SUPPLIES.values())} 0 vctrl iref clk_out vco_split",
-        f".include {ROOT}/benches/kick.sp",
-        f".param vctrl={control} tkick=0 vdd_start={{vdd}} t_ramp=1 ring_start={0.7 * volts:.6g}",
-        f".tran 2p {STOP} 0 2p",
-        ".control",
-        f"save {saved}",
-        "run",
-        f"wrdata {label}.dat {saved}",
-        ".endc",
-        ".end",
-        "",
-    ]))
-    run_ngspice(folder, label, f"in {label}")
-    try:
-        time, values = read_wrdata(folder / f"{label}.dat", ("clk_out", *currents))
-    except MeasureError as error:
-        raise SimulationFailed(f"{label}: {error}") from error
-    return time, values["clk_out"], {block: values[f"i(v{supply})"] for block, supply in BLOCK_SUPPLIES.items()}
-
-
-def simulate(label, control, volts, step="2p", nodes=()):
-    """One transient of the whole VCO. Returns (time, clk_out, supply current) from the run's wrdata file.
-
-    Nodes named in nodes (for example "xvco.ph0p") are saved as well and come back as a fourth item, a dict
-    of their voltages by name.
-    """
-    # One folder a run, since the tuning bench runs several at once
-    folder = Path(setting("dir")) / label
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{label}.sp"
-    saved = " ".join(["v(clk_out)", "i(vsupply)", *(f"v({node})" for node in nodes)])
-    deck.write_text("\n".join([
-        f"vcobench {label}",
-        f".include {os.path.abspath(setting('header'))}",
-        f".include {os.path.abspath(setting('netlist'))}",
-        f".include {ROOT}/spice/vco.sp",
-        f".include {ROOT}/benches/fixture.sp",
-        f".include {ROOT}/benches/running.sp",
-        # Only the IP's supply moves. The reference and the buffer stay on their own supplies at the corner's vdd.
-        f"vsupply vdd 0 {volts}",
         f".param vctrl={control} tkick=0 vdd_start={{vdd}} t_ramp=1 ring_start={0.7 * volts:.6g}",
         f".tran {step} {STOP} 0 {step}",
         ".control",
@@ -139,9 +94,47 @@ def simulate(label, control, volts, step="2p", nodes=()):
     ]))
     run_ngspice(folder, label, f"in {label}")
     try:
-        time, values = read_wrdata(folder / f"{label}.dat", ("clk_out", "i(vsupply)", *nodes))
+        return read_wrdata(folder / f"{label}.dat", tuple(vectors))
     except MeasureError as error:
         raise SimulationFailed(f"{label}: {error}") from error
+
+
+def simulate_by_block(label, control, volts):
+    """One transient of the whole VCO with each block's supply current read on its own.
+
+    Returns (time, clk_out, {block: supply current}).
+    """
+    folder = Path(setting("dir")) / label
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "vco_split.sp").write_text(split_top((ROOT / "spice/vco.sp").read_text()))
+    currents = [f"i(v{supply})" for supply in BLOCK_SUPPLIES.values()]
+    lines = [
+        ".include vco_split.sp",
+        f".include {ROOT}/benches/sources.sp",
+        f"vsupply vdd 0 {volts}",
+        *(f"v{supply} vdd {supply} 0" for supply in BLOCK_SUPPLIES.values()),
+        f"xvco {' '.join(BLOCK_SUPPLIES.values())} 0 vctrl iref clk_out vco_split",
+        f".include {ROOT}/benches/kick.sp",
+    ]
+    time, values = transient(label, lines, {"clk_out": "v(clk_out)", **{current: current for current in currents}},
+                             volts, control)
+    return time, values["clk_out"], {block: values[f"i(v{supply})"] for block, supply in BLOCK_SUPPLIES.items()}
+
+
+def simulate(label, control, volts, step="2p", nodes=()):
+    """One transient of the whole VCO. Returns (time, clk_out, supply current) from the run's wrdata file.
+
+    Nodes named in nodes (for example "xvco.ph0p") are saved as well and come back as a fourth item, a dict
+    of their voltages by name.
+    """
+    lines = [
+        f".include {ROOT}/spice/vco.sp",
+        f".include {ROOT}/benches/fixture.sp",
+        # Only the IP's supply moves. The reference and the buffer stay on their own supplies at the corner's vdd.
+        f"vsupply vdd 0 {volts}",
+    ]
+    vectors = {"clk_out": "v(clk_out)", "i(vsupply)": "i(vsupply)", **{node: f"v({node})" for node in nodes}}
+    time, values = transient(label, lines, vectors, volts, control, step)
     if nodes:
         return time, values["clk_out"], values["i(vsupply)"], {node: values[node] for node in nodes}
     return time, values["clk_out"], values["i(vsupply)"]

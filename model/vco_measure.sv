@@ -7,9 +7,6 @@ module vco_measure;
   localparam int SETTLE = 4;                    // periods dropped after a change
   localparam int PERIODS = 20;                  // periods averaged
   localparam int SEARCH_STEPS = 24;
-  localparam real RAMP_STEP = 50.0;             // ps between supply updates on the ramp
-  localparam real RIPPLE = 0.015;               // V, peak
-  localparam real RIPPLE_FREQUENCY = 20e6;      // Hz
 
   real vctrl, vdd, temp, frequency;
   logic clk;
@@ -18,6 +15,8 @@ module vco_measure;
 
   real corner_vdd, vdd_lo, vdd_hi, target, ramp_us;
   int count;
+
+  `include "vco_ramp.svh"
 
   function automatic real argument(input string name);
     real value;
@@ -34,8 +33,7 @@ module vco_measure;
   endtask
 
   initial begin
-    real hertz, low, high, middle, slowest, fastest, start, phase;
-    string name;
+    real hertz, low, high, middle, slowest, fastest;
     corner_vdd = argument("vdd");
     temp = argument("temp");
     vdd_lo = argument("vdd_lo");
@@ -75,34 +73,7 @@ module vco_measure;
     end
 
     // SUPPLY RAMP
-    // A slow ramp from vdd_lo to vdd_hi with a ripple on it, each period read on its own.
-    vdd = vdd_lo;
-    measure(hertz);
-    slowest = 1e30;
-    fastest = 0.0;
-    start = $realtime;
-    fork
-      begin
-        while ($realtime - start < ramp_us * 1e6) begin
-          phase = ($realtime - start) / (ramp_us * 1e6);
-          vdd = vdd_lo + (vdd_hi - vdd_lo) * phase
-                + RIPPLE * $sin(2.0 * 3.14159265358979 * RIPPLE_FREQUENCY * ($realtime - start) * 1e-12);
-          #(RAMP_STEP);
-        end
-      end
-      begin
-        realtime last_edge;
-        @(posedge clk);
-        last_edge = $realtime;
-        while ($realtime - start < ramp_us * 1e6) begin
-          @(posedge clk);
-          hertz = 1e12 / ($realtime - last_edge);
-          last_edge = $realtime;
-          if (hertz < slowest) slowest = hertz;
-          if (hertz > fastest) fastest = hertz;
-        end
-      end
-    join
+    ramp_record(vdd_lo, vdd_hi, ramp_us, slowest, fastest);
     $display("ramp %.3f %.9e %.9e", ramp_us, slowest, fastest);
     $finish;
   end

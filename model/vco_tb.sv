@@ -7,9 +7,6 @@ module vco_tb;
   localparam int PERIODS = 20;
   localparam real TOLERANCE = 1e-4;             // relative, far below any error of a law
   localparam real RAMP_US = 20.0;
-  localparam real RAMP_STEP = 50.0;             // ps
-  localparam real RIPPLE = 0.015;               // V, peak
-  localparam real RIPPLE_FREQUENCY = 20e6;      // Hz
 
   // KNOWN ANSWER
   // The control sits far below the reference, so the tail carries its floor of 100 uA and the swing is
@@ -31,6 +28,8 @@ module vco_tb;
   vco #(`VCO_PARAMETERS) fitted (.vctrl(vctrl), .vdd(vdd), .temp(temp), .clk(clk), .frequency(frequency));
 
   int failures = 0;
+
+  `include "vco_ramp.svh"
 
   task automatic check(input string what, input bit condition);
     if (!condition) begin
@@ -70,8 +69,7 @@ module vco_tb;
   end
 
   initial begin
-    real period, previous, low, high, slowest, fastest, start, phase, hertz, target_control;
-    realtime last_edge;
+    real period, previous, low, high, slowest, fastest, hertz, target_control;
     bit rising;
 
     // START FROM TIME ZERO
@@ -133,32 +131,7 @@ module vco_tb;
     check($sformatf("1.2 GHz found at %.4f V", vctrl), 1e12 / period > 1.1988e9 && 1e12 / period < 1.2012e9);
 
     // SUPPLY RAMP
-    // A slow ramp from 1.08 to 1.32 V with a ripple on it, each period read on its own.
-    vdd = 1.08;
-    period_of(1'b1, period);
-    slowest = 1e30;
-    fastest = 0.0;
-    start = $realtime;
-    fork
-      begin
-        while ($realtime - start < RAMP_US * 1e6) begin
-          phase = ($realtime - start) / (RAMP_US * 1e6);
-          vdd = 1.08 + 0.24 * phase + RIPPLE * $sin(2.0 * 3.14159265358979 * RIPPLE_FREQUENCY * ($realtime - start) * 1e-12);
-          #(RAMP_STEP);
-        end
-      end
-      begin
-        @(posedge clk);
-        last_edge = $realtime;
-        while ($realtime - start < RAMP_US * 1e6) begin
-          @(posedge clk);
-          hertz = 1e12 / ($realtime - last_edge);
-          last_edge = $realtime;
-          if (hertz < slowest) slowest = hertz;
-          if (hertz > fastest) fastest = hertz;
-        end
-      end
-    join
+    ramp_record(1.08, 1.32, RAMP_US, slowest, fastest);
     $display("ramp record: %.1f us from 1.08 to 1.32 V with %.0f mV peak at %.0f MHz, control %.4f V: %.4f to %.4f GHz, deviation %.3f %%",
              RAMP_US, 1e3 * RIPPLE, RIPPLE_FREQUENCY / 1e6, target_control, slowest / 1e9, fastest / 1e9,
              100.0 * (fastest - slowest) / 1.2e9);

@@ -136,12 +136,17 @@ def test_sensitivity_in_both_orders(low, high, expected):
     assert modelfit.sensitivity([low], [high], 0.1, True) == pytest.approx(np.log(high / low) / 0.1)
 
 
-def test_whole_fit_reproduces_the_frequency():
-    p = parameters()
+def _sweep(p):
     control, tail, volts = _synthetic(p)
     copy = float(modelfit.control_current(p.v_reference, p)[0])
-    sweep = {"vctrl": CONTROLS, "vdd": 1.2, "temp": 27.0, "tail": tail, "swing": volts, "control": control,
-             "copy": np.full_like(CONTROLS, copy)}
+    return {"vctrl": CONTROLS, "vdd": 1.2, "temp": 27.0, "tail": tail, "swing": volts, "control": control,
+            "copy": np.full_like(CONTROLS, copy)}
+
+
+def test_whole_fit_reproduces_the_frequency():
+    p = parameters()
+    sweep = _sweep(p)
+    tail, volts = sweep["tail"], sweep["swing"]
     shifted = dict(sweep, vdd=1.32, tail=tail * 1.012)
     warm = dict(sweep, temp=52.0, swing=volts + 0.005)
     sweeps = {"nominal": sweep, "supply_low": sweep, "supply_high": shifted, "temp_low": sweep, "temp_high": warm}
@@ -184,11 +189,7 @@ def test_same_swing_twice_fails():
 
 
 def test_negative_delay_fails_the_fit():
-    p = parameters()
-    control, tail, volts = _synthetic(p)
-    copy = float(modelfit.control_current(p.v_reference, p)[0])
-    sweep = {"vctrl": CONTROLS, "vdd": 1.2, "temp": 27.0, "tail": tail, "swing": volts, "control": control,
-             "copy": np.full_like(CONTROLS, copy)}
+    sweep = _sweep(parameters())
     sweeps = {name: dict(sweep, vdd=1.2 + 0.1 * (name == "supply_high"), temp=27.0 + 10 * (name == "temp_high"))
               for name in model.SWEEPS}
     # A ring that slows as its current rises has no law of positive delays.

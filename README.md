@@ -83,8 +83,10 @@ Two commands do all set-up on a fresh machine of this project's kind, as root:
 
 The project needs the `signoff` command, which comes with the machine. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is listed in
-`signoff/pending`, which `make check` prints first. ngspice 45 with OSDI, Magic, KLayout and the SG13G2 kit
-under `$PDK_ROOT` also come with the machine, and `setup.sh` stops if any of them is missing.
+`signoff/pending`, which `make check` prints first. ngspice 45 with OSDI, Magic, KLayout, Icarus Verilog 13 and
+the SG13G2 kit under `$PDK_ROOT` also come with the machine, and `setup.sh` stops if any of them is missing.
+`setup.sh` installs NumPy, pytest, the KLayout Python module and matplotlib (for the plots) where the
+`python3` on the path lacks them.
 
 Other targets:
 
@@ -99,6 +101,10 @@ Other targets:
 | `make crossings CROSSING_BENCH=tune CROSSING_CORNER=ff_hot_rwcs` | one bench at a corner crossing of `benches/crossings.toml`, outside CI |
 | `make crossings-all CROSSING_JOBS=2` | each block's shortest bench at every crossing, outside CI, recorded in the design notes |
 | `make duty-mismatch MISMATCH_JOBS=3` | 30 mismatch samples of the duty bench at ss_cold and at ff_hot (`benches/mismatch.toml`), outside CI, recorded in `doc/duty_mismatch.txt` |
+| `make model-test` | the self-checking Icarus testbench of the model, with its 20 us supply-ramp record (part of `make check`) |
+| `make model-params` | runs the model bench at tt and copies its fitted parameters into `model/vco_params_tt.svh`, which the testbench uses |
+| `make plots` | the datasheet's plots in `doc/plots/` from a finished `make signoff` (`PLOT_RUN`, by default `build/signoff/vco`) and `doc/duty_mismatch.txt`; it never starts a run |
+| `make datasheet DATASHEET_RUN="..."` | the tables of `doc/datasheet.rst` in `doc/tables/` from a finished `make signoff`, naming the run as given |
 
 One bench at one corner, while designing, after `make pex`: `signoff sim signoff/vco.toml duty --corner ss_cold`.
 
@@ -107,11 +113,12 @@ One bench at one corner, while designing, after `make pex`: `signoff sim signoff
 | Path | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a file: `vco_delay`, `vco_core`, `vco_bias`, `vco_ota`, `vco_d2s`, and the top `vco` |
+| `model/` | `vco.sv`, the real-number model; `vco_measure.sv`, the bench that the model bench runs in Icarus; `vco_tb.sv`, the self-checking testbench; `vco_params_tt.svh`, the typical parameters, written by `make model-params` |
 | `benches/` | ngspice decks, the command benches (`vcobench.py`), and the measurement code they use |
 | `layout/` | `vco_core.tcl`, the Magic script that draws the core, `rules.py`, the own rule check, and `merge_fingers.py`, which merges the extracted fingers |
 | `signoff/` | `vco.toml` and `vco_core.toml`, their locked limits, and `pending` |
 | `tests/` | tests of the measurement and search code, with their inputs in `tests/cases/` |
-| `doc/` | design notes and the design review table |
+| `doc/` | the datasheet (`datasheet.rst`, with its tables in `tables/` written by `datasheet.py` and its plots in `plots/` drawn by `plots.py`), the design notes and the design review table |
 
 ## Benches
 
@@ -133,7 +140,7 @@ clk_out.
 | tune | deck | `vctrl_lo` and `vctrl_hi`, 30 ns each | `f_lo_ghz`, `f_hi_ghz` at the buffer's output over the last 5 cycles, and `swing_lo_pct`, `swing_hi_pct` of clk_out |
 | supply | command | control searched for 1.2 GHz, then vdd from `vdd_lo` to `vdd_hi` in five steps | `df_pct`, the spread over 1.2 GHz |
 | duty | command | control searched for 1.6 GHz, 1 ps step | `duty_pct` at vdd/2 over 20 cycles |
-| power | command | control searched for 1.2 GHz, typical corner | `idd_ma`, mean vdd current over 10 whole periods |
+| power | command | control searched for 1.2 GHz, typical corner, then one run with each block on its own supply meter | `idd_ma`, mean vdd current over 10 whole periods, and the current of each block |
 | replica | deck | DC sweep of vctrl, 30 mismatch samples | `error_mv`, the largest abs(rep - vbp) |
 | stb | deck | loop broken at the OTA input, three controls | `pm_deg`, the least phase margin |
 | converter | command | converter opened at its tail gate and at its first inverter's gates, three controls | `pm_deg` of the self-bias loop, `pm_inverter_deg`, or the peak gain and gain margin of a loop that never reaches 0 dB, and each loop's least abs(1 + T) |
@@ -141,6 +148,8 @@ clk_out.
 | operating | deck | DC point at `vctrl_hi`, no row, run with `--schematic` since it reads devices by name | crossing headroom, converter branch currents, `stage_step_mv` (large when the DC point rests in the common-mode latch) |
 | bias_supply | deck | `vco_bias` alone with `vbp` held at its 1.08 V swing below VDD, vdd from 1.08 to 1.32 V, no row | `bias_shift_pct`, the largest spread of the current sunk from `vbp` over 0.3 to 0.6 V of control |
 | tuning | command | 14 controls, no row | the tuning table of `make` |
+| model | command | DC sweeps of the bias path and replica loop at the corner, at `vdd_lo` and `vdd_hi` and at two temperatures; three whole-VCO runs at 0.25, 0.50 and 0.75 V; the model in Icarus; whole-VCO runs at `vctrl_lo`, 0.30, 0.40, 0.60, 0.70 V and `vctrl_hi` | `f_error_pct`, the largest abs(f_model / f_transistor - 1) at those six controls; the fitted parameters; `f_model_lo_ghz`, `f_model_hi_ghz`; the model's supply shift and a 10 us supply-ramp record |
+| noise | command | control searched for 1.2 GHz, then `.noise` with stage 1's inputs held at the crossing level | `period_jitter_fs`, an estimate from `.noise` (ngspice has no periodic noise analysis), with the slope and the stage's integrated noise |
 
 A search runs both ends of the control range, then at most four runs of Illinois regula falsi inside
 the bracket. It gives no figure unless the last run lies within 0.5% of the target frequency.
