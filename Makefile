@@ -66,7 +66,6 @@ signoff: layout pex
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
-		cp spec/values.csv build/signoff/$$(basename $$config .toml).values.csv || exit 1; \
 	done
 
 check: test model-test rules signoff

@@ -141,8 +141,8 @@ def current_table(run):
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/vco", help="run folder of signoff/vco.toml")
-    parser.add_argument("--values", default="build/signoff/vco.values.csv")
-    parser.add_argument("--core-values", default="build/signoff/vco_core.values.csv")
+    parser.add_argument("--values", default="build/signoff/vco/spec/values.csv")
+    parser.add_argument("--core-values", default="build/signoff/vco_core/spec/values.csv")
     parser.add_argument("--name", required=True, help="the run, as the tables name it")
     parser.add_argument("--out", default=str(ROOT / "doc/tables"))
     options = parser.parse_args(argv)
