@@ -1341,3 +1341,33 @@ commit 6295b70 the fit refused the faulted circuit at tt and ss_hot, because it 
 node capacitance. The fit now requires only positive stage delays over the control range, since the
 slow corners' fits put part of the delay into the offset and leave the capacitance terms of either
 sign.
+
+Current by block
+----------------
+
+The power bench ends with one more run at the control it found, in which each block of the top draws
+from its own meter (``benches/vcobench.py`` writes that top from ``spice/vco.sp``). At tt and 1.2 GHz
+(power bench, core extracted, commit 092ed15) the ring and replica draw 551.5 uA, the converter
+502.1 uA, the bias path 48.5 uA and the OTA 13.5 uA. The sum, 1.1155 mA, is the whole VCO's 1.1156 mA.
+The plan's budget gave the converter 0.25 mA, and it takes twice that since the AC-coupled inverter
+was added. The whole VCO stays within the 1.6 mA of the specification.
+
+Replica loop gain by double injection
+-------------------------------------
+
+The plot of the replica loop gain showed the stb bench's loop gain rising again above 1 GHz, to about
++10 dB at 10 GHz at every corner, with a second crossover near 3 GHz. It was not loop gain. The bench
+took T from a voltage injection alone, which reads T (1 + Zs/Zl) + Zs/Zl, where Zs is the impedance of
+``rep`` and Zl that of the OTA's input. The OTA's 40 um input pair loads ``rep`` like a capacitor, so
+Zs/Zl passes one above a gigahertz. The bench now takes a voltage and a current injection at the break,
+as the converter bench does, and combines them as T = (Tv Ti - 1)/(Tv + Ti + 2). The loop gain then
+falls to about -50 dB at 10 GHz with no second crossover (stb bench at ff_cold on commit a9a9495 with
+the change).
+
+The first crossover moved a little, since Zs/Zl is small at 20 to 35 MHz. The least margin of the three
+controls went from 72.56 to 70.18 degrees at tt, from 73.62 to 71.38 at ss_cold and from 70.97 to
+68.31 at ff_cold (stb bench, core extracted, CI run of commit 886996c against runs with the change),
+still above the 65 degrees of the budget. ``tests/test_stb.py`` runs the bench's own deck on stand-in
+blocks with a known loop, a gain of 100 with one pole into a 200 Ohm or 1 kOhm source loaded by 1 pF,
+and holds the margin within 0.5 degrees and the crossover within 2%. With voltage injection alone it
+fails.
