@@ -31,16 +31,19 @@ and an output inverter.
 
 ## Results
 
-The figures below are from the CI run (`bash .ci/run` on a clean clone of commit 886996c, with an empty
+The figures below are from the CI run (`bash .ci/run` on a clean clone of commit CI_COMMIT, with an empty
 HOME, on this machine's 8 cores), copied as `signoff run` printed them in its `spec/table.md`. In every
 row of `signoff/vco.toml` the ring core `vco_core` is the extracted layout, with the fingers of each
 device merged (`make pex`), and `vco_bias`, `vco_ota`, `vco_d2s` and the buffer are schematics. `signoff`
-labels these rows "on the schematic" because some blocks are schematics. A second CI run on a clean clone of
-commit 4c50f5c, after the search was allowed to read a slow ring over three periods, printed the same two
-tables. The verdict of `signoff/vco.toml`
-was `SIGNOFF OPEN`: the converter loop's row has no figure (its loop gain never reaches 0 dB, so there is
-no phase margin to read) and the model row has no bench yet, and both stand in `signoff/pending`.
-Nothing here is from the model.
+labels these rows "on the schematic" because some blocks are schematics. The three model rows judge the
+real-number model (`model/vco.sv`), fitted at each corner, against whole-VCO runs with the core
+extracted, and the last two are the project's own rows on the model's tuning range. The jitter row is
+an estimate from `.noise`, since ngspice has no periodic noise analysis. The verdict of
+`signoff/vco.toml` was `SIGNOFF OPEN`: the converter loop's row has no figure (its loop gain never
+reaches 0 dB, so there is no phase margin to read), after three recorded attempts, and it stands in
+`signoff/pending`. Both planted faults of this configuration were caught. `doc/datasheet.rst` gives
+every row's least, typical and greatest figure, the current by block, the jitter estimate and the
+model's parameters from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -56,18 +59,17 @@ Nothing here is from the model.
 | converter self-bias loop phase margin | at least 55 |  | deg |  |  |  | not measured: no crossover |
 | oscillation settled after the supply ramp starts | at most 200 | 182.49 | ns | ss_cold | 115.06 | 182.49 | met, core extracted |
 | VDD current at 1.2 GHz, without the reference and the buffer | at most 1.6 | 1.1156 | mA | tt | 1.1156 | 1.1156 | met, core extracted |
-| model against transistors, frequency over the control range | at most 3 |  | % |  |  |  | not measured |
-| period jitter at 1.2 GHz, an estimate from .noise | no limit |  | fs |  |  |  | not measured (stretch) |
+| model against transistors, frequency over the control range | at most 3 | 1.2657 | % | ss_cold | 0.15454 | 1.2657 | met, core extracted |
+| period jitter at 1.2 GHz, an estimate from .noise | no limit | 1168.2 | fs | tt | 1076 | 1605.8 | measured, core extracted (stretch) |
+| model's frequency at the bottom of the control range | at most 0.8 | 0.59689 | GHz | ff_hot | 0.24402 | 0.59689 | met, core extracted |
+| model's frequency at the top of the control range | at least 1.6 | 2.0721 | GHz | ss_cold | 2.0721 | 2.99 | met, core extracted |
 
 `signoff/vco_core.toml` holds the tuning range on Magic's own extraction of `vco_core`, finger by
 finger, with the other blocks as schematics. Its verdict in the same run was `SIGNOFF PASS`: zero DRC
 errors, an LVS match, the planted layout fault caught, and the rows below. The drawn core's area is
-1358.3 um2.
+CORE_AREA um2.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| frequency at the bottom of the control range, ring and replica extracted | at most 0.8 | 0.53644 | GHz | ff_hot | 0.21564 | 0.53644 | met, extracted |
-| frequency at the top of the control range, ring and replica extracted | at least 1.6 | 1.8703 | GHz | ss_cold | 1.8703 | 2.7075 | met, extracted |
+CORE_TABLE
 
 The two extractions differ by the gate capacitance that PSP gives a finger described on its own, so the
 finger-by-finger netlist runs 8.6% slower at the top at ss_cold. The design notes give the comparison.
@@ -142,7 +144,7 @@ clk_out.
 | duty | command | control searched for 1.6 GHz, 1 ps step | `duty_pct` at vdd/2 over 20 cycles |
 | power | command | control searched for 1.2 GHz, typical corner, then one run with each block on its own supply meter | `idd_ma`, mean vdd current over 10 whole periods, and the current of each block |
 | replica | deck | DC sweep of vctrl, 30 mismatch samples | `error_mv`, the largest abs(rep - vbp) |
-| stb | deck | loop broken at the OTA input, three controls | `pm_deg`, the least phase margin |
+| stb | deck | loop broken at the OTA input, T from a voltage and a current injection, three controls | `pm_deg`, the least phase margin |
 | converter | command | converter opened at its tail gate and at its first inverter's gates, three controls | `pm_deg` of the self-bias loop, `pm_inverter_deg`, or the peak gain and gain margin of a loop that never reaches 0 dB, and each loop's least abs(1 + T) |
 | startup | deck | vdd ramps from 0 in 20 ns, both ends of the control range, 250 ns | `t_start_ns`, until ten periods lie within 2% of the final one |
 | operating | deck | DC point at `vctrl_hi`, no row, run with `--schematic` since it reads devices by name | crossing headroom, converter branch currents, `stage_step_mv` (large when the DC point rests in the common-mode latch) |
