@@ -941,8 +941,8 @@ Datasheet plots
 ``make plots`` draws the datasheet's plots into ``doc/plots/`` with ``doc/plots.py`` from a finished run
 of ``signoff/vco.toml`` (``PLOT_RUN``, by default ``build/signoff/vco``) and from the duty mismatch
 record, and it never starts a run. A record that a plot needs and that is missing or cannot be read
-stops it before any plot is drawn. The committed plots were drawn from ``signoff sim`` runs with the core
-extracted, on the circuit of commit bd436c8, and will be drawn again from the CI run.
+stops it before any plot is drawn. The committed plots were drawn with ``make plots`` in the clean clone
+of the CI run of commit 6d2bbf2, from that run's folder.
 
 .. list-table::
    :header-rows: 1
@@ -950,9 +950,12 @@ extracted, on the circuit of commit bd436c8, and will be drawn again from the CI
    * - Plot
      - Run
      - Figures read
+   * - ``tuning.png``, ``model_error.png``
+     - model bench, five corners
+     - six check controls a corner and the model's 25 mV curve, largest error 1.27% (ss_cold)
    * - ``loop_gain.png``
      - stb bench, five corners
-     - least phase margin 70.97 deg (ff_cold, ``vctrl_lo``) to 80.52 deg (ff_hot)
+     - least phase margin 68.31 deg (ff_cold, ``vctrl_lo``) to 79.83 deg (ff_hot)
    * - ``supply.png``
      - supply bench, five corners
      - spread 0.133% (ss_hot) to 0.613% (ss_cold)
@@ -962,9 +965,6 @@ extracted, on the circuit of commit bd436c8, and will be drawn again from the CI
    * - ``duty_mismatch.png``
      - the duty mismatch record
      - as recorded there
-
-The tuning and model plots (``tuning.png``, ``model_error.png``) need the model bench's ``model.csv``
-and ``curve.csv`` at each corner, so they are not drawn yet.
 
 Jitter estimate
 ---------------
@@ -1209,7 +1209,7 @@ Results
 ~~~~~~~
 
 Model bench at each corner on commit 6295b70, ``vco_core`` extracted with merged fingers and the other
-blocks as schematics. The frequencies are read at clk_out in the transistor runs.
+blocks as schematics. The CI run of commit 6d2bbf2 gave the same figures. The frequencies are read at clk_out in the transistor runs.
 
 .. list-table::
    :header-rows: 1
@@ -1366,7 +1366,7 @@ the change).
 
 The first crossover moved a little, since Zs/Zl is small at 20 to 35 MHz. The least margin of the three
 controls went from 72.56 to 70.18 degrees at tt, from 73.62 to 71.38 at ss_cold and from 70.97 to
-68.31 at ff_cold (stb bench, core extracted, CI run of commit 886996c against runs with the change),
+68.31 at ff_cold (stb bench, core extracted, CI runs of commits 886996c and 6d2bbf2),
 still above the 65 degrees of the budget. ``tests/test_stb.py`` runs the bench's own deck on stand-in
 blocks with a known loop, a gain of 100 with one pole into a 200 Ohm or 1 kOhm source loaded by 1 pF,
 and holds the margin within 0.5 degrees and the crossover within 2%. With voltage injection alone it

@@ -31,7 +31,7 @@ and an output inverter.
 
 ## Results
 
-The figures below are from the CI run (`bash .ci/run` on a clean clone of commit CI_COMMIT, with an empty
+The figures below are from the CI run (`bash .ci/run` on a clean clone of commit 6d2bbf2, with an empty
 HOME, on this machine's 8 cores), copied as `signoff run` printed them in its `spec/table.md`. In every
 row of `signoff/vco.toml` the ring core `vco_core` is the extracted layout, with the fingers of each
 device merged (`make pex`), and `vco_bias`, `vco_ota`, `vco_d2s` and the buffer are schematics. `signoff`
@@ -55,21 +55,24 @@ model's parameters from the same run.
 | frequency shift from 1.08 to 1.32 V, stretch goal | at most 1 | 0.6134 | % | ss_cold | 0.13331 | 0.6134 | met, core extracted (stretch) |
 | clk_out duty cycle at 1.6 GHz | at least 47, at most 53 | 50.84 | % | ss_hot | 49.847 | 50.84 | met, core extracted |
 | replica low level against the load bias, untrimmed, under mismatch | at most 30 | 23.269 | mV | ff_hot sample 4 | 0.89936 | 23.269 | met, core extracted |
-| replica loop phase margin | at least 55 | 70.969 | deg | ff_cold | 70.969 | 80.522 | met, core extracted |
+| replica loop phase margin | at least 55 | 68.31 | deg | ff_cold | 68.31 | 79.834 | met, core extracted |
 | converter self-bias loop phase margin | at least 55 |  | deg |  |  |  | not measured: no crossover |
 | oscillation settled after the supply ramp starts | at most 200 | 182.49 | ns | ss_cold | 115.06 | 182.49 | met, core extracted |
 | VDD current at 1.2 GHz, without the reference and the buffer | at most 1.6 | 1.1156 | mA | tt | 1.1156 | 1.1156 | met, core extracted |
-| model against transistors, frequency over the control range | at most 3 | 1.2657 | % | ss_cold | 0.15454 | 1.2657 | met, core extracted |
-| period jitter at 1.2 GHz, an estimate from .noise | no limit | 1168.2 | fs | tt | 1076 | 1605.8 | measured, core extracted (stretch) |
-| model's frequency at the bottom of the control range | at most 0.8 | 0.59689 | GHz | ff_hot | 0.24402 | 0.59689 | met, core extracted |
-| model's frequency at the top of the control range | at least 1.6 | 2.0721 | GHz | ss_cold | 2.0721 | 2.99 | met, core extracted |
+| model against transistors, frequency over the control range | at most 3 | 1.2657 | % | ss_cold | 0.15454 | 1.2657 | met, model against core extracted |
+| period jitter at 1.2 GHz, an estimate from .noise | no limit | 1168.2 | fs | tt | 1076 | 1605.8 | estimate, core extracted (stretch) |
+| model's frequency at the bottom of the control range | at most 0.8 | 0.59689 | GHz | ff_hot | 0.24402 | 0.59689 | met, model |
+| model's frequency at the top of the control range | at least 1.6 | 2.0721 | GHz | ss_cold | 2.0721 | 2.99 | met, model |
 
 `signoff/vco_core.toml` holds the tuning range on Magic's own extraction of `vco_core`, finger by
 finger, with the other blocks as schematics. Its verdict in the same run was `SIGNOFF PASS`: zero DRC
 errors, an LVS match, the planted layout fault caught, and the rows below. The drawn core's area is
-CORE_AREA um2.
+1358.3 um2.
 
-CORE_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| frequency at the bottom of the control range, ring and replica extracted | at most 0.8 | 0.53644 | GHz | ff_hot | 0.21564 | 0.53644 | met, extracted |
+| frequency at the top of the control range, ring and replica extracted | at least 1.6 | 1.8703 | GHz | ss_cold | 1.8703 | 2.7075 | met, extracted |
 
 The two extractions differ by the gate capacitance that PSP gives a finger described on its own, so the
 finger-by-finger netlist runs 8.6% slower at the top at ss_cold. The design notes give the comparison.
@@ -161,24 +164,29 @@ the bracket. It gives no figure unless the last run lies within 0.5% of the targ
 Each run is one ngspice process on one thread. The times below are the wall-clock times of each bench's
 runs in the same CI run, summed over the five corners and the samples (from the times of each run's
 command and log files), on 8 cores that were all busy, so they stand close to CPU time. The whole CI
-run took about 11 minutes of wall-clock time.
+run took 17.9 minutes of wall-clock time and 92.7 minutes of user CPU time.
 
 | Configuration and bench | Runs | Seconds |
 |---|---|---|
-| vco: startup | 5 | 1219 |
-| vco: supply | 5 | 873 |
-| vco: duty | 5 | 721 |
-| vco_core: tune, finger by finger | 5 | 617 |
-| vco: tune | 5 | 165 |
-| vco: replica | 150 | 88 |
-| vco: power | 1 | 88 |
-| vco: clock | 5 | 85 |
-| vco: converter | 5 | 13 |
-| vco: stb | 5 | 5 |
-| all | 191 | 3873 |
+| vco: startup | 5 | 1157 |
+| vco: planted fault, copy mirror on the wrong node (model bench again) | 5 | 819 |
+| vco: supply | 5 | 759 |
+| vco: model | 5 | 747 |
+| vco: duty | 5 | 627 |
+| vco_core: tune, finger by finger | 5 | 614 |
+| vco: noise | 5 | 373 |
+| vco: tune | 5 | 153 |
+| vco: power | 1 | 93 |
+| vco: replica | 150 | 81 |
+| vco: clock | 5 | 80 |
+| vco: converter | 5 | 11 |
+| vco: stb | 5 | 6 |
+| vco: planted fault, OTA inputs swapped (stb again) | 5 | 5 |
+| all | 211 | 5526 |
 
-That is 1.1 CPU-hours, so a machine with 2 cores needs about 35 minutes for the two `signoff run`
-calls. The planted faults, DRC, LVS, the extraction and the tests add less than a minute. The supply and
-duty benches take most of their time in the search, six runs at the most. The tune bench of
-`signoff/vco_core.toml` costs almost four times that of `signoff/vco.toml`, because Magic's netlist
-holds 284 devices in the core against 35 with the fingers merged.
+That is 1.5 CPU-hours, so a machine with 2 cores needs about 47 minutes for the two `signoff run`
+calls. DRC, LVS, the extraction, the layout fault, the tests and the model testbench (about 30 s) add
+about a minute. The supply, duty, power and noise benches take most of their time in the search, six
+runs at the most, and the model bench in its nine transients. The tune bench of `signoff/vco_core.toml`
+costs four times that of `signoff/vco.toml`, because Magic's netlist holds 284 devices in the core
+against 35 with the fingers merged.
