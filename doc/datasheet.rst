@@ -70,9 +70,9 @@ Every figure below comes from |run|. The column "From" says what was simulated:
 
 - *extracted core*: the whole VCO in ngspice with ``vco_core`` (ring and replica) as extracted from
   its layout, each device's fingers merged as the schematic has them, and ``vco_bias``, ``vco_ota``,
-  ``vco_d2s`` and the buffer as schematics with estimated wire loads (``signoff/vco.toml``);
+  ``vco_d2s`` and the buffer as schematics with estimated wire loads (``signoff/vco.toml``).
 - *extracted*: the same, with Magic's extraction of ``vco_core`` finger by finger
-  (``signoff/vco_core.toml``);
+  (``signoff/vco_core.toml``).
 - *model*: the real-number model of ``model/vco.sv``, fitted at the same corner.
 
 Least and greatest are taken over the five corners, and over the 30 mismatch samples of each corner
