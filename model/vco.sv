@@ -75,6 +75,9 @@ module vco #(
     return unlimited / $pow(1.0 + $pow(unlimited / I_HEADROOM, HEADROOM_SHARPNESS), 1.0 / HEADROOM_SHARPNESS);
   endfunction
 
+  // The copy's current depends on the parameters alone, so it is solved once at elaboration.
+  localparam real COPY_CURRENT = control_current(V_REFERENCE);
+
   // TAIL CURRENT
   // The one-way mirror passes the control current less the copy's, turning on as a hyperbola of width KNEE.
   function automatic real one_way(input real x, input real width);
@@ -83,7 +86,7 @@ module vco #(
 
   function automatic real tail_current(input real control);
     real difference;
-    difference = one_way(control_current(control) - control_current(V_REFERENCE), KNEE);
+    difference = one_way(control_current(control) - COPY_CURRENT, KNEE);
     return I_FLOOR_TAIL + TAIL_GAIN * $pow(difference / DIFFERENCE_UNIT, GAIN_EXPONENT);
   endfunction
 
