@@ -14,6 +14,7 @@ import numpy as np
 import modelfit
 from figures import report
 from modelfit import FitError, Parameters
+from records import spread_pct
 from vcobench import ROOT, SimulationFailed, clock_frequency, run_ngspice, setting, simulate
 from waveform import MeasureError, read_wrdata
 
@@ -189,11 +190,6 @@ def parse_model_output(text, count):
         if not all(math.isfinite(value) and value > 0 for row in rows for value in row):
             raise MeasureError(f"model output: a '{name}' value is not a positive number")
     return found
-
-
-def spread_pct(values, reference):
-    values = np.asarray(values, float)
-    return 100 * (values.max() - values.min()) / reference
 
 
 # BENCH
