@@ -185,7 +185,7 @@ run took 17.9 minutes of wall-clock time and 92.7 minutes of user CPU time.
 | all | 211 | 5526 |
 
 That is 1.5 CPU-hours, so a machine with 2 cores needs about 47 minutes for the two `signoff run`
-calls. DRC, LVS, the extraction, the layout fault, the tests and the model testbench (about 30 s) add
+calls. DRC, LVS, the extraction, the layout fault, the tests and the model testbench (about 30 s in that run, 16 s since the copy current is solved once) add
 about a minute. The supply, duty, power and noise benches take most of their time in the search, six
 runs at the most, and the model bench in its nine transients. The tune bench of `signoff/vco_core.toml`
 costs four times that of `signoff/vco.toml`, because Magic's netlist holds 284 devices in the core
