@@ -43,7 +43,8 @@ an estimate from `.noise`, since ngspice has no periodic noise analysis. The ver
 reaches 0 dB, so there is no phase margin to read), after three recorded attempts, and it stands in
 `signoff/pending`. Both planted faults of this configuration were caught. `doc/datasheet.rst` gives
 every row's least, typical and greatest figure, the current by block, the jitter estimate and the
-model's parameters from the same run.
+model's parameters from the same run. A second clean-clone CI run of commit 9c3cef2, after two code changes that
+keep behaviour as it was, printed the same two tables and also exited 0.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
