@@ -5,8 +5,8 @@ PYTHON ?= python3
 
 all: tuning
 
-# Tuning table of the whole VCO at the typical corner
-tuning:
+# Tuning table of the whole VCO at the typical corner, on the extracted core
+tuning: pex
 	signoff sim signoff/vco.toml tuning --corner tt
 
 test:
