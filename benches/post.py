@@ -6,10 +6,11 @@ from pathlib import Path
 
 from figures import report
 from loop import phase_margin
-from waveform import MeasureError, frequency, read_wrdata, settle_time, swing
+from waveform import MeasureError, frequency, read_wrdata, settle_time, step_response, step_time, swing
 
 CYCLES = 20
 TUNE_CYCLES = 5
+RAIL_SPAN = 50e-9
 
 
 class NotToggling(Exception):
@@ -87,7 +88,25 @@ def stb():
     return found
 
 
-BENCHES = {"clock": clock, "tune": tune, "startup": startup, "stb": stb}
+def rail_step():
+    """The ring's own frequency after the step, read at stage 4's differential crossings."""
+    time, values = read_wrdata(folder() / "rail_step.dat", ("xvco.ph3p", "xvco.ph3n", "vdd"))
+    start, change = step_time(time, values["vdd"])
+    response = guarded(step_response, time, values["xvco.ph3p"] - values["xvco.ph3n"], start, RAIL_SPAN)
+    return {
+        "peak_pct": 100 * abs(response["peak"]),
+        "shift_ps": 1e12 * abs(response["shift"]),
+        "peak_signed_pct": 100 * response["peak"],
+        "peak_at_ns": 1e9 * (response["peak_at"] - start),
+        "shift_signed_ps": 1e12 * response["shift"],
+        "shift_at_ns": 1e9 * (response["shift_at"] - start),
+        "f_before_ghz": response["f_before"] / 1e9,
+        "spread_before_pct": 100 * response["spread_before"],
+        "step_mv": 1000 * change,
+    }
+
+
+BENCHES = {"clock": clock, "tune": tune, "startup": startup, "stb": stb, "rail_step": rail_step}
 
 
 def main(argv):

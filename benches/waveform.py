@@ -196,3 +196,89 @@ def settle_time(time, value, level, count=10, tolerance=0.02):
             return float(rises[index + 1])
     raise MeasureError(f"no {count} consecutive periods within {100 * tolerance:g}% of the final "
                        f"period ({periods[-1]:.4g} s)")
+
+
+# STEP RESPONSE
+
+def step_time(time, value, least=0.01):
+    """Start time (s) and size of a step in a record that is flat before it, such as a supply.
+
+    The step starts at the first sample that leaves the first one by more than 1% of the final change.
+    A change smaller than least (in the unit of value) is no step.
+    """
+    time, value = _series(time, value)
+    change = value[-1] - value[0]
+    if abs(change) < least:
+        raise MeasureError(f"no step: the record ends {change:.3g} from where it starts")
+    moved = np.flatnonzero(np.abs(value - value[0]) > 0.01 * abs(change))
+    return float(time[moved[0] - 1] if moved[0] else time[0]), float(change)
+
+
+def _edge_fit(edges, rising):
+    """Least-squares line through alternating edges: a common half period and one offset for each edge sense."""
+    count = np.arange(len(edges), dtype=float)
+    sense = np.where(rising, 0.5, -0.5)
+    design = np.column_stack([np.ones_like(count), count, sense])
+    solution, *_ = np.linalg.lstsq(design, edges, rcond=None)
+    return solution
+
+
+def step_response(time, value, start, span, periods=2, before=5):
+    """Frequency deviation and edge displacement of an oscillator after a disturbance at start.
+
+    value is a differential record, such as ph3p - ph3n, and its crossings of zero in both senses are
+    the edges. The reference is a line through the edges of the last before periods ahead of start,
+    with one half period for both senses and its own offset for each, so a duty away from 50% moves
+    neither figure. Frequencies are read over windows of periods whole periods that start at each edge
+    from start on and end by start + span. The displacement is each edge's time less the time that the
+    reference puts it at, in s, positive for a late edge. Returns a dict with f_before (Hz), the
+    deviation of largest abs value as peak (a fraction, signed) and peak_at (s, the window's middle),
+    the displacement of largest abs value as shift (s, signed) and shift_at (s), and spread_before,
+    the largest abs deviation of the windows that end by start (a fraction).
+    """
+    time, value = _series(time, value)
+    if int(periods) != periods or periods < 1 or int(before) != before or before < periods:
+        raise ValueError(f"periods {periods!r} and before {before!r} must be whole numbers, before >= periods >= 1")
+    periods, before = int(periods), int(before)
+    rises, falls = crossings(time, value, 0.0, "rise"), crossings(time, value, 0.0, "fall")
+    edges = np.concatenate([rises, falls])
+    rising = np.concatenate([np.ones(len(rises), bool), np.zeros(len(falls), bool)])
+    order = np.argsort(edges)
+    edges, rising = edges[order], rising[order]
+
+    # reference before the step
+    ahead = np.flatnonzero(edges < start)
+    if len(ahead) < 2 * before + 1:
+        raise MeasureError(f"{len(ahead)} edges before the step at {start:.4g} s, need {2 * before + 1}")
+    first = ahead[-1] - 2 * before
+    offset, half, skew = _edge_fit(edges[first:ahead[-1] + 1] - edges[first], rising[first:ahead[-1] + 1])
+    if half <= 0:
+        raise MeasureError("edges before the step do not advance")
+    f_before = 1 / (2 * half)
+
+    # windows of whole periods
+    stop = start + span
+    if edges[-1] < stop:
+        raise MeasureError(f"edges end at {edges[-1]:.4g} s, before the end of the span at {stop:.4g} s")
+    low, high = edges[:-2 * periods], edges[2 * periods:]
+    deviation = periods / (high - low) / f_before - 1
+    after = (low >= start) & (high <= stop)
+    settled = (low >= edges[first]) & (high <= start)
+    if not after.any():
+        raise MeasureError(f"no window of {periods} periods between {start:.4g} and {stop:.4g} s")
+    worst = np.flatnonzero(after)[np.argmax(np.abs(deviation[after]))]
+
+    # displacement against the reference
+    index = np.arange(len(edges))
+    reference = edges[first] + offset + (index - first) * half + np.where(rising, 0.5, -0.5) * skew
+    shift = edges - reference
+    inside = (edges >= start) & (edges <= stop)
+    late = np.flatnonzero(inside)[np.argmax(np.abs(shift[inside]))]
+    return {
+        "f_before": float(f_before),
+        "peak": float(deviation[worst]),
+        "peak_at": float((low[worst] + high[worst]) / 2),
+        "shift": float(shift[late]),
+        "shift_at": float(edges[late]),
+        "spread_before": float(np.max(np.abs(deviation[settled]))),
+    }
