@@ -42,7 +42,7 @@ build/gds/vco_core.gds: layout/vco_core.tcl
 # Extracted core for the benches of the whole VCO, with the fingers of each device merged as the schematic has them
 pex: build/pex/vco_core.spice
 
-build/pex/vco_core.spice: build/gds/vco_core.gds layout/merge_fingers.py spice/vco_core.sp spice/vco_delay.sp
+build/pex/vco_core.spice: build/gds/vco_core.gds layout/merge_fingers.py layout/vco_core_wires_empty.sp spice/vco_core.sp spice/vco_delay.sp
 	signoff extract signoff/vco_core.toml vco_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice $@
 
@@ -89,18 +89,23 @@ crossings-all: pex
 	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
 		xargs -P $(CROSSING_JOBS) -L 1 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --samples 0 --out build/signoff/crossing_$$0_$$1 > build/signoff/crossing_$$0_$$1.log 2>&1; head -1 build/signoff/crossing_$$0_$$1.log'
 
-# Duty cycle under mismatch at ss_cold and ff_hot, outside CI, one run a corner at a time
+# Duty cycle under mismatch at ss_cold and ff_hot, outside CI. The record keeps each run's exit status, and
+# the target fails after writing it if either run failed.
 MISMATCH_SAMPLES ?= 30
 MISMATCH_JOBS ?= 1
 MISMATCH_OUT := build/signoff/duty_mismatch
 duty-mismatch: pex
-	-signoff sim benches/mismatch.toml duty_sampled --corner ss_cold --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT)_ss_cold & \
-	signoff sim benches/mismatch.toml duty_sampled --corner ff_hot --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT)_ff_hot; \
+	mkdir -p build/signoff
+	rm -f $(MISMATCH_OUT)_ss_cold.status $(MISMATCH_OUT)_ff_hot.status
+	( signoff sim benches/mismatch.toml duty_sampled --corner ss_cold --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT)_ss_cold > $(MISMATCH_OUT)_ss_cold.log 2>&1; echo $$? > $(MISMATCH_OUT)_ss_cold.status ) & \
+	( signoff sim benches/mismatch.toml duty_sampled --corner ff_hot --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT)_ff_hot > $(MISMATCH_OUT)_ff_hot.log 2>&1; echo $$? > $(MISMATCH_OUT)_ff_hot.status ) & \
 	wait
-	$(PYTHON) benches/mismatch.py \
+	$(PYTHON) benches/mismatch.py --samples $(MISMATCH_SAMPLES) \
 		"duty bench, $(MISMATCH_SAMPLES) samples a corner, commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches signoff || echo ' with local changes')" \
 		$(MISMATCH_OUT)_ss_cold/spec/duty_sampled $(MISMATCH_OUT)_ff_hot/spec/duty_sampled > doc/duty_mismatch.txt
+	echo "signoff sim exit status: ss_cold $$(cat $(MISMATCH_OUT)_ss_cold.status), ff_hot $$(cat $(MISMATCH_OUT)_ff_hot.status)" >> doc/duty_mismatch.txt
 	cat doc/duty_mismatch.txt
+	test "$$(cat $(MISMATCH_OUT)_ss_cold.status)" = 0 && test "$$(cat $(MISMATCH_OUT)_ff_hot.status)" = 0
 
 lock:
 	signoff lock

@@ -34,18 +34,27 @@ def read_sample(folder):
     return {}, reasons[-1] if reasons else "no duty_pct printed"
 
 
-def collect(*roots):
-    """Samples under the roots (each the bench folder of a sampled run), sorted by corner and number."""
+def collect(*roots, samples=None):
+    """Samples under the roots (each the bench folder of a sampled run), sorted by corner and number.
+
+    With samples given, each corner of each root must hold exactly that many sample folders.
+    """
     rows = []
     for root in roots:
         found = [folder for folder in Path(root).iterdir() if folder.is_dir() and SAMPLE.match(folder.name)] \
             if Path(root).is_dir() else []
         if not found:
             raise RecordError(f"{root}: no sample folders")
+        counts = {}
         for folder in found:
             match = SAMPLE.match(folder.name)
+            counts[match["corner"]] = counts.get(match["corner"], 0) + 1
             figures, note = read_sample(folder)
             rows.append((match["corner"], int(match["number"]), figures, note))
+        short = {corner: count for corner, count in counts.items() if samples is not None and count != samples}
+        if short:
+            raise RecordError(f"{root}: " + ", ".join(f"{count} samples of {corner}" for corner, count in sorted(short.items()))
+                              + f", where {samples} were asked for")
     return sorted(rows, key=lambda row: (row[0], row[1]))
 
 
@@ -83,15 +92,16 @@ def record(rows, run):
 
 
 def main(argv):
-    if len(argv) < 3:
-        print("usage: mismatch.py RUN_LABEL BENCH_FOLDER...", file=sys.stderr)
+    arguments = argv[1:]
+    if len(arguments) < 4 or arguments[0] != "--samples" or not arguments[1].isdigit():
+        print("usage: mismatch.py --samples N RUN_LABEL BENCH_FOLDER...", file=sys.stderr)
         return 2
     try:
-        rows = collect(*argv[2:])
+        rows = collect(*arguments[3:], samples=int(arguments[1]))
     except RecordError as error:
         print(f"mismatch.py: {error}", file=sys.stderr)
         return 1
-    sys.stdout.write(record(rows, argv[1]))
+    sys.stdout.write(record(rows, arguments[2]))
     return 0
 
 

@@ -125,8 +125,8 @@ def _nets(tokens):
 def open_core(netlist):
     """Copy of vco_core, named vco_core_open, with stage 1's inputs moved from ph3p and ph3n to two new ports.
 
-    Stage 1 is every instance, other than a capacitor, that joins ph3p or ph3n to ph0p or ph0n: the
-    xstage1 cell in the schematic, or the two pair devices in an extracted netlist.
+    Stage 1 is every instance, other than a capacitor or the wire loads, that joins ph3p or ph3n to ph0p
+    or ph0n: the xstage1 cell in the schematic, or the two pair devices in an extracted netlist.
     """
     lines = subcircuit(netlist, "vco_core")
     header = lines[0].split()
@@ -136,7 +136,7 @@ def open_core(netlist):
     body = []
     for line in lines[1:-1]:
         tokens = line.split("$")[0].split()
-        if tokens and tokens[0][0].lower() in "xm":
+        if tokens and tokens[0][0].lower() in "xm" and tokens[-1] != "vco_core_wires":
             nets = _nets(tokens)
             joined = {tokens[index] for index in nets}
             if joined & {"ph3p", "ph3n"} and joined & {"ph0p", "ph0n"}:

@@ -14,15 +14,7 @@ xcore vdd 0 vbp vbn rep ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vco_core
 xd2s vdd 0 ph3p ph3n clk_out vco_d2s
 vinject rep_ota rep dc 0 ac 1
 iinject 0 rep_ota dc 0 ac 0
-xwvctrl vctrl 0 cparasitic c=4f
-xwiref iref 0 cparasitic c=4f
-xwvbp vbp 0 cparasitic c=6f
-xwpbias pbias 0 cparasitic c=3f
-xwvbn vbn 0 cparasitic c=6f
-xwrep rep 0 cparasitic c=4f
-xwph3p ph3p 0 cparasitic c=3f
-xwph3n ph3n 0 cparasitic c=3f
-xwclk clk_out 0 cparasitic c=5f
+xwires 0 vctrl iref vbp pbias vbn rep ph3p ph3n clk_out vco_wires
 .param vctrl={vctrl_lo} vdd_start={vdd} t_ramp=1
 .csparam vctrl_mid={vctrl_mid}
 .csparam vctrl_hi={vctrl_hi}

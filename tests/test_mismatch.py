@@ -58,4 +58,15 @@ def test_missing_or_garbled_input_fails(tmp_path):
     (sample / "command.log").write_text((CASES / "garbled_command.log").read_text())
     figures, note = mismatch.read_sample(sample)
     assert figures == {} and "garbled" in note
-    assert mismatch.main(["mismatch.py", "label", str(CASES / "mismatch"), str(tmp_path / "absent")]) == 1
+    assert mismatch.main(["mismatch.py", "--samples", "3", "label", str(CASES / "mismatch"), str(tmp_path / "absent")]) == 1
+    assert mismatch.main(["mismatch.py", "label", str(CASES / "mismatch")]) == 2
+
+
+def test_sample_count_is_checked_against_the_request(capsys):
+    assert len(mismatch.collect(CASES / "mismatch", samples=3)) == 6
+    for asked in (2, 4, 30):
+        with pytest.raises(mismatch.RecordError, match=f"where {asked} were asked for"):
+            mismatch.collect(CASES / "mismatch", samples=asked)
+    assert mismatch.main(["mismatch.py", "--samples", "3", "label", str(CASES / "mismatch")]) == 0
+    assert "ss_cold: 2 of 3 samples" in capsys.readouterr().out
+    assert mismatch.main(["mismatch.py", "--samples", "30", "label", str(CASES / "mismatch")]) == 1

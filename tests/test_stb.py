@@ -25,7 +25,8 @@ def run_stb(tmp_path, source):
     ])
     for name in ("sources.sp", "fixture.sp"):
         (tmp_path / name).write_text((ROOT / "benches" / name).read_text())
-    (tmp_path / "deck.sp").write_text("\n".join([title, header, stand_in, body]))
+    wires = (ROOT / "spice/vco_wires.sp").read_text()
+    (tmp_path / "deck.sp").write_text("\n".join([title, header, stand_in, wires, body]))
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stdout + done.stderr
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2")
