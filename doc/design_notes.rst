@@ -222,64 +222,11 @@ Filtered converter tail
   longer follows the signal. The tail was widened from 16 to 48 um at 0.5 um for current, and the
   diode and mirror from 4 to 12 um, because a wider diode outgrows the fixed load on the mirror node.
 
-  We tried these steps in a probe deck of the whole VCO (extracted core, 2 ps step, figures over the last
-  5 ns of a 12 ns run at the top and of a 20 ns run at 1.6 GHz, not kept). The top is ``vctrl_hi`` at
-  ss_cold. The duty is that of clk_out at the controls that the duty bench found for 1.6 GHz (0.652 V at
-  ss_cold, 0.380 V at ff_hot).
-
-  .. list-table::
-     :header-rows: 1
-
-     * - Converter
-       - ``amp`` at the top (V)
-       - ``sharp`` at the top (V)
-       - Duty ss_cold (%)
-       - Duty ff_hot (%)
-     * - First version, 16 um tail on the diode node
-       - 0.22 to 0.75
-       - 0.29 to 0.85
-       - 50.01
-       - 49.57
-     * - Tail gate filtered, 16 um
-       - 0.19 to 0.85
-       - 0.19 to 0.95
-       - 52.58
-       - 49.23
-     * - Tail on the diode node, 32 um
-       - 0.28 to 0.87
-       - 0.23 to 0.87
-       - 48.94
-       - 49.50
-     * - Tail gate filtered, 32 um
-       - 0.13 to 0.93
-       - 0.04 to 1.04
-       - 52.15
-       - 48.89
-     * - Tail gate filtered, 48 um
-       - 0.10 to 0.97
-       - 0.00 to 1.07
-       - 51.88
-       - 48.78
-     * - Same, 8 um diode and mirror, 4 um output PMOS
-       - not probed
-       - not probed
-       - 50.70
-       - 49.26
-     * - Same, 12 um diode and mirror (kept)
-       - not probed
-       - not probed
-       - 50.63
-       - 49.85
+  We tried these steps one at a time in a probe deck of the whole VCO that was not kept, so its figures
+  are left out here.
 
   The filter alone gave most of the swing, and the wider tail the rest. The filter also moved the duty
-  at ss_cold up by about 2.5%, which the wider mirror and the smaller output PMOS take back (see the
-  design failures). Driven on its own by two opposite sines through 4 kOhm with 10 fF at each input
-  (0.37 to 1.04 V at the source, ss_cold, probe deck, not kept), the 8 um version passes a full clock
-  through the buffer at 2.2 and 2.6 GHz, reaches 0.07 to 1.14 V at the buffer at 3.0 GHz and stops at
-  3.4 GHz. The first version already stopped at 2.2 GHz in that deck. At ss_hot the 8 um version
-  passes 2.6 and 3.0 GHz there. The kept 12 um version passes 2.6 GHz at ss_cold, reaches 0.20 to 1.14 V
-  at the buffer at 3.0 GHz and stops at 3.4 GHz, so it keeps about 25% of speed margin over the top of
-  the range at ss_cold.
+  at ss_cold up, which the wider mirror and the smaller output PMOS take back (see the design failures).
 
   The kept converter gave these figures, each from ``signoff sim signoff/vco.toml`` at the named corner
   on the circuit of commit 1de4abe with the extracted core:
@@ -377,18 +324,12 @@ Duty cycle under mismatch
   * ss_cold: only sample 2 of the first eight gave a figure (51.08%), because the ring was lost in most
     samples (see the design failures). The run was stopped during sample 8.
 
-  To see the converter at ss_cold despite the ring, a probe deck (not kept) ran 30 samples at the
-  nominal 1.6 GHz control of 0.6606 V, so the frequency spread from 1.42 to 1.72 GHz. In the 17 samples
-  where the ring ran, clk_out's duty was 49.33 to 51.60% (mean 50.51%, sigma 0.73%), the ring's own
-  differential duty 49.23 to 51.05% (sigma 0.55%), and their difference, the converter's share, -1.53 to
-  +1.30% (sigma 0.70%). The first cut's converter gave a sigma of 4.5% at the same corner.
-
   With the converter as built and the core extracted, ``make duty-mismatch`` gave every sample a figure
   inside 47 to 53% (``doc/duty_mismatch.txt``, runs started at commit 4c50f5c):
 
   * ss_cold: 30 of 30 samples, 50.03 to 51.31%, mean 50.70%, sigma 0.32%;
   * ff_hot: 30 of 30 samples, 48.04 to 51.42%, mean 49.91%, sigma 0.72%. Sample 18, at 48.04%, lies
-    outside the budget of 48.5 to 51.5% and inside the limit.
+    outside our own target of 48.5 to 51.5% and inside the limit.
 
   The run before it (commit fcc33cd) gave the same figures but lost ss_cold sample 10. Its search
   could not read the ring at ``vctrl_lo``, which ran only four periods in 30 ns there, while the bench
@@ -430,7 +371,7 @@ Wider ring tails
 
 Search within four runs inside the bracket
   A search for the control of a given frequency runs both ends of the control range and then at most
-  four runs of Illinois regula falsi inside the bracket, six runs in all. The plan's four runs in all
+  four runs of Illinois regula falsi inside the bracket, six runs in all. Four runs in all
   left two runs between the ends, which does not reach 0.5% on a tuning curve that is flat at the bottom
   and bends at the top, and a bench must not measure duty or supply current at the wrong frequency.
 
@@ -463,7 +404,7 @@ Extracted core with merged fingers
   (``layout/merge_fingers.py``), keeping every extracted capacitor. ``signoff/vco.toml`` simulates that
   netlist (its ``extracted`` key), and ``signoff/vco_core.toml`` keeps Magic's netlist as it is. The
   tune bench at ss_cold takes 37 s on the merged netlist against 140 s on the finger-by-finger one,
-  which would put CI over its CPU budget. The two descriptions differ. PSP gives a finger described
+  which would put CI over its 2 CPU-hours. The two descriptions differ. PSP gives a finger described
   on its own about 0.15 fF more gate capacitance than the same finger inside an ``ng`` instance (a
   diode-connected 8/0.13 um load at ss_cold, 4.71 against 4.10 fF at 1 GHz, the same with every
   junction area removed), and the top frequency at ss_cold reads 2.093 GHz merged against 1.914 GHz
@@ -499,10 +440,10 @@ Crossing starvation at ss_cold
   crossing with the control at ``vctrl_hi``, and it carries 205 uA against the replica's 270 uA at
   ss_cold. Most of the remaining supply shift at ss_cold rises in the first 60 mV above 1.08 V, which
   points at this starvation. It stays open for the corner work, where the pair and tail sizes are
-  to be set from the crossing condition of the plan.
+  to be set from the crossing condition.
 
-Slow-cold swing above the plan
-  ss_cold needs a swing of about 0.72 V at ``vctrl_hi`` to reach 1.69 GHz (CI run of commit a46aaac), against the plan's 0.6 V. The
+Slow-cold swing above the first estimate
+  ss_cold needs a swing of about 0.72 V at ``vctrl_hi`` to reach 1.69 GHz (CI run of commit a46aaac), against the 0.6 V first estimated. The
   PMOS threshold roll-off of the kit is weak (0.52 V at 0.13 um against 0.44 V at 1 um, ss_cold), so a
   longer load buys little and adds gate capacitance.
 
@@ -524,12 +465,10 @@ Duty cycle at ss_cold
 Supply shift of the bias path
   The ``bias_supply`` bench holds ``vbp`` at its 1.08 V swing below VDD and prints the spread of the
   current sunk from ``vbp`` from 1.08 to 1.32 V, at controls of 0.3 to 0.8 V. At ss_cold the first-cut
-  bias moved 5.06% at 0.6 V and 5.40% at 0.8 V (commit 5da85c6). Single-device probes of that bias put
-  +8.6% on the ``pbias`` sink, 23 mV of movement on the cascode gate into ``vbp``, +2.9% on the
-  one-way mirror output and +2.1% on the control NMOS, whose drain follows VDD. With the cascodes of
+  bias moved 5.06% at 0.6 V and 5.40% at 0.8 V (commit 5da85c6). With the cascodes of
   the revised bias path the worst spread from 0.3 to 0.6 V of control, which holds the 1.2 GHz control
   of every corner, is 0.18% at ss_cold, 0.31% at ss_hot, 0.21% at tt, 0.15% at ff_cold and 0.30% at
-  ff_hot (commit e26d9ff), against a budget of 0.5%. Above 0.6 V the control NMOS leaves saturation
+  ff_hot (commit e26d9ff), against our own target of 0.5%. Above 0.6 V the control NMOS leaves saturation
   under its cascode at 1.08 V at tt and the fast corners, and the spread at 0.8 V reaches 1.07% (tt),
   1.49% (ff_cold) and 2.01% (ff_hot). No row is judged there.
 
@@ -585,7 +524,7 @@ OTA headroom at ff_hot
   The 3 uA floor leaves a swing of 0.31 V at ff_hot and ``vctrl_lo``, so ``vbp`` sits at 1.01 V with a
   1.32 V supply. The OTA tail then has 93 mV against a Vdsat of 163 mV and the replica error is 19.7 mV
   at the DC point there (12.7 mV at 0.3 V of control). The replica bench gives 17.5 to 22.9 mV at
-  ff_hot in 30 mismatch samples (commit 36fd068), inside the 30 mV limit and over the 15 mV budget.
+  ff_hot in 30 mismatch samples (commit 36fd068), inside the 30 mV limit and over our own 15 mV target.
 
 Duty cycle at ss_hot after the revision
   With the balanced start the duty bench gives 48.55% at tt, 51.82% at ss_cold, 46.79% at ss_hot,
@@ -596,10 +535,7 @@ Duty cycle at ss_hot after the revision
 
 Slow tail of start-up at the bottom of the control range
   With the extracted core and the first-cut converter the startup bench gave 174.7 ns at ss_hot and
-  ``vctrl_lo`` (commit f47418d), against 140.5 ns on the schematic. A probe of the same deck that saved
-  ``vbp`` and ``vbn`` (not kept) showed the ring running from 56 ns, ``vbn`` within 2% by 112 ns, and
-  then a slow drift, ``vbp`` rising from 0.6336 V at 100 ns to 0.6399 V at 240 ns while the period grew
-  from 2.64 to 2.86 ns. At ``vctrl_lo`` the copy current exceeds the control current, so the one-way
+  ``vctrl_lo`` (commit f47418d), against 140.5 ns on the schematic. The ring's period then drifts slowly. At ``vctrl_lo`` the copy current exceeds the control current, so the one-way
   mirror's diode is cut off and the current it still passes is a subthreshold current that decays as its
   gate creeps towards vdd. That drift is 8% of the floor-set frequency, and ten periods within 2% of
   the final one come only late. The row is met, with the margin given by the CI run in the README. A
@@ -608,10 +544,8 @@ Slow tail of start-up at the bottom of the control range
 
   At ss_cold the start is set by an earlier step. The OTA's PMOS pair has no room while ``vbp`` sits
   near vdd after the ramp, so ``vbn`` stays below 0.07 V until ``vbp`` has fallen to about 0.65 V, and
-  only the floor current pulls ``vbp`` down through its 0.3 pF ``cap_cmim`` (probe of the startup deck of
-  the CI run at ss_cold, not kept: ``vbn`` at 0.066 V at 80 ns and 0.351 V at 120 ns, ring running from
-  about 120 ns). With that capacitor at 10 by 10 um in place of 14 by 14 um, the startup bench gave
-  150.1 ns at ss_cold and 171.8 ns at ss_hot (a copy of commit 886996c, not kept). That change is not
+  only the floor current pulls ``vbp`` down through its 0.3 pF ``cap_cmim``. A smaller capacitor was tried in
+  a copy that was not kept. That change is not
   built in, because it halves the capacitor that holds ``vbp`` to vdd against fast supply steps, which
   no bench measures yet, and the worst corner then moves to the slow tail at ss_hot.
 
@@ -783,7 +717,7 @@ which leaves the ring without its inversion, and LVS catches it.
 The same run gives an area of 1358.3 um2 (``vco_core.area_um2``, the row is 57.0 by 23.8 um) and
 200.6 fF of wiring capacitance in all (``vco_core.wiring_fF``), of which 102 fF lies on ``vbn`` and
 19 fF on ``vbp``. Less wiring also raises the bottom of the range, and ff_hot at ``vctrl_lo`` now
-stands 0.015 GHz above the plan's 0.7 GHz budget, though inside the 0.8 GHz limit.
+stands 0.015 GHz above our own 0.7 GHz target, though inside the 0.8 GHz limit.
 
 With the extracted core in the whole VCO (``signoff sim signoff/vco.toml`` at ss_cold, commit 3025ad1,
 the other blocks as schematics), start-up took 143.2 ns (at most 200 ns) and the duty cycle at 1.6 GHz
@@ -864,16 +798,14 @@ Substrate-tie rails joined only through the substrate
 
 Converter inverter alone on clk_out
   The first AC-coupled version had the self-biased inverter (1.7/1 um) drive clk_out directly. At
-  ss_cold, clk_out swung from 0.20 to 0.84 V only, and the duty was 52.3% at ss_cold and 52.2% at ff_hot
-  while the inverter's input crossed its own mean at 50.1% and 47.3% of the period. These figures are
-  from a probe deck at each corner's 1.6 GHz control on the circuit before commit 97857f6, not kept. The
+  ss_cold, clk_out did not swing from rail to rail in a probe deck that was not kept. The
   inverter was doubled and an output inverter added, whose trip point trims the rest.
 
+
 Narrower converter tail
-  To bring the converter inside its 0.25 mA share, the amplifier tail was narrowed from 16 to 10 um.
-  That cut the amplifier current at 1.2 GHz at tt from 212 to 169 uA, but the smaller swing at the first
-  inverter's output made the output inverter's offset count more, and the duty at ss_cold moved from
-  50.2 to 51.9% (same probe deck). The tail stays at 16 um.
+  To bring the converter inside 0.25 mA, the amplifier tail was narrowed from 16 to 10 um. The smaller
+  swing at the first inverter's output made the output inverter's offset count more and moved the duty
+  at ss_cold, in a probe deck that was not kept. The tail stayed at 16 um.
 
 Self-bias loop gain near unity
   Broken at the tail gate, the converter's self-bias loop had a gain of 0.13 to 0.93 at every control
@@ -899,11 +831,8 @@ Converter bench without the supply parameters
 
 Duty moved by the filtered tail
   With the tail gate filtered, the duty bench gave 52.00% at ss_cold and 48.78% at ff_hot (4 um diode
-  and mirror, 4.8 um output PMOS, working tree before commit ee646a1), against the budget of 48.5 to
-  51.5%. Split by stage in the probe deck, the amplifier's output at ss_cold was high for 49.0% of the
-  period at its own mean and the output inverter added 2.8%, while at ff_hot the amplifier gave 46.3%
-  and the output inverter added 1.6%. The mirror's delay shortens the amplifier's high time, and most at
-  ff_hot. Doubling the diode and mirror to 8 um raised the amplifier's figure at ff_hot to 48.2%, and an
+  and mirror, 4.8 um output PMOS, working tree before commit ee646a1), against our own target of 48.5 to
+  51.5%. The mirror's delay shortens the amplifier's high time, and most at ff_hot. Doubling the diode and mirror to 8 um, and an
   output PMOS of 4 um in place of 4.8 um lowered the output inverter's share, for 50.85% at ss_cold and
   49.26% at ff_hot in the duty bench (commit ee646a1). Three mismatch samples of that version (duty
   bench under ``benches/mismatch.toml``, each at its own 1.6 GHz control) spread from 50.68 to 51.21% at
@@ -922,15 +851,10 @@ Ring lost under mismatch at ss_cold
   latched DC state, which the converter cannot cause because it loads stage 4 with gates only. The
   ss_cold run was stopped there and is left for the ring revision.
 
-  The probe deck of the mismatch section, at a fixed 0.6606 V, lost the ring in 13 of 30 samples on the
-  revised ring. With the same converter on the first-cut ring (16/0.5 um tails, converter copies in
-  place, so about 1.2 to 1.4 GHz at that control) it lost the ring in 1 of 30 samples, and the other 29
-  gave 48.83 to 51.15% (sigma 0.47%). The loss therefore comes with the ring revision.
 
 Partial clk_out swing at the top at ss_cold
-  Under mismatch at ss_cold and ``vctrl_hi`` (about 2 GHz), clk_out swings only from 0.30 to 1.10 V in
-  the samples where the ring runs (probe deck, samples 1 and 2). It still crosses VDD/2, so the
-  frequency is read, but the converter has little speed margin at the top of the range at ss_cold.
+  Under mismatch at ss_cold and ``vctrl_hi`` (about 2 GHz), clk_out swung less than rail to rail in
+  a probe deck that was not kept, so the converter has little speed margin at the top of the range at ss_cold.
   Without mismatch, the same converter left the buffer output at VDD at ``vctrl_hi`` at ss_cold. The
   filtered tail (see the changes to the architecture) mends this.
 
@@ -1349,7 +1273,7 @@ The power bench ends with one more run at the control it found, in which each bl
 from its own meter (``benches/vcobench.py`` writes that top from ``spice/vco.sp``). At tt and 1.2 GHz
 (power bench, core extracted, commit 092ed15) the ring and replica draw 551.5 uA, the converter
 502.1 uA, the bias path 48.5 uA and the OTA 13.5 uA. The sum, 1.1155 mA, is the whole VCO's 1.1156 mA.
-The plan's budget gave the converter 0.25 mA, and it takes twice that since the AC-coupled inverter
+The converter was sized for 0.25 mA, and it takes twice that since the AC-coupled inverter
 was added. The whole VCO stays within the 1.6 mA of the specification.
 
 Replica loop gain by double injection
@@ -1367,7 +1291,7 @@ the change).
 The first crossover moved a little, since Zs/Zl is small at 20 to 35 MHz. The least margin of the three
 controls went from 72.56 to 70.18 degrees at tt, from 73.62 to 71.38 at ss_cold and from 70.97 to
 68.31 at ff_cold (stb bench, core extracted, CI runs of commits 886996c and 6d2bbf2),
-still above the 65 degrees of the budget. ``tests/test_stb.py`` runs the bench's own deck on stand-in
+still above our own target of 65 degrees. ``tests/test_stb.py`` runs the bench's own deck on stand-in
 blocks with a known loop, a gain of 100 with one pole into a 200 Ohm or 1 kOhm source loaded by 1 pF,
 and holds the margin within 0.5 degrees and the crossover within 2%. With voltage injection alone it
 fails.

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The architecture was reviewed before any design work, by reading and hand calculation, and a second set
-of cases was raised later against the architecture and the specification. Each case below is a failing
+The cases of the first two sets came from the architecture and the specification, before any design
+work, and from hand analysis of the circuits they describe. Each case below is a failing
 case that was shown by a concrete step through the design, with the fix now in the circuit and the run or
 test that covers it. No limit was eased. Figures are from the schematic (``signoff sim`` runs of this
 project, named in the last column) unless a row says otherwise.
@@ -47,10 +47,10 @@ First review
    * - 6
      - Slewing of ``vbn`` after the supply ramp can take most of the 200 ns.
      - serious
-     - OTA tail of 15 uA against about 1 pF on ``vbn``, and a start-up budget split into ramp, slew, settling and periods.
+     - OTA tail of 15 uA against about 1 pF on ``vbn``, and start-up timed in its parts: ramp, slew, settling and periods.
      - Startup bench in CI at every corner, printing ``vbn_settle_lo_ns`` and ``vbn_settle_hi_ns`` beside ``t_start_ns``.
    * - 7
-     - Supply shift budget left out crossing starvation, the control stage near its knee, the floor mirror and junctions.
+     - The first estimate of the supply shift left out crossing starvation, the control stage near its knee, the floor mirror and junctions.
      - serious
      - Sinks into ``vbp`` cascoded, reference on its own cascoded 2 um mirror, control path lengthened. Control NMOS 0.27 V above its knee at the ss_cold 1.2 GHz control (0.60 V), by the ``operating`` bench.
      - Supply bench in CI at every corner. The first cut gave 1.10% at tt and 6.70% at ss_cold. After the revision the CI run of commit 886996c gave 0.13 to 0.61% with the core extracted.
@@ -101,8 +101,8 @@ Second review
 Third review, after the first cut
 ---------------------------------
 
-The first cut was reviewed by reading its netlists and waveforms and by short runs of one bench at one
-corner, and the changes proposed from that were given to one fresh reviewer (cases R1 to R4). The figures
+The cases of this set came from the first cut's netlists and waveforms and from short runs of one bench
+at one corner. The changes proposed from them were given to one fresh reviewer (cases R1 to R4). The figures
 of the fix column are from the schematic unless they say extracted. CI run figures are in the README.
 
 .. list-table::
@@ -169,8 +169,8 @@ Review of the revision
 ----------------------
 
 The revised bias path, the wider tails, the AC-coupled converter and the start of the benches were given
-to one fresh reviewer with the specification, the plan and the netlists, before they were built in. The
-reviewer's figures are from its own ngspice runs of the schematic. The last column names the run or test
+to one fresh reviewer with the specification, the architecture and the netlists, before they were built in.
+The reviewer's figures are from its own ngspice runs of the schematic. The last column names the run or test
 that covers each case now.
 
 .. list-table::
@@ -203,7 +203,7 @@ that covers each case now.
      - The converter bench prints the gain margin and the least abs(1 + T) of a loop that never crosses 0 dB. With the filtered tail the loop's peak gain is 0.0045 to 0.37, so ``pm_converter`` has no figure at any corner.
      - Converter bench in CI at every corner; ``tests/test_converter.py``; row ``pm_converter`` open in ``signoff/pending``.
    * - V5
-     - The replica error at ff_hot and ``vctrl_lo`` is 19.4 mV nominal and up to 21.9 mV over ten samples, over the 15 mV budget, from a squeezed OTA (``vbn`` at 0.126 V, loop gain 6.7).
+     - The replica error at ff_hot and ``vctrl_lo`` is 19.4 mV nominal and up to 21.9 mV over ten samples, over our own 15 mV target, from a squeezed OTA (``vbn`` at 0.126 V, loop gain 6.7).
      - minor
      - Not fixed. The 30 mV limit holds, 22.9 mV worst over 30 samples at ff_hot.
      - Replica row in CI at every corner with 30 samples; listed as ``ota_headroom``.
@@ -213,7 +213,7 @@ that covers each case now.
      - Not fixed. The pin's voltage is stated in the port table of the README, so the reference that feeds it must keep its current with about 0.14 V across it at 1.08 V.
      - None in CI. The bench reference is an ideal source with 1 MOhm.
    * - V7
-     - Start-up takes 130 to 147 ns against a budget of 100 ns, since the wider tails put 1.0 to 1.4 pF on ``vbn``.
+     - Start-up takes 130 to 147 ns against our own target of 100 ns, since the wider tails put 1.0 to 1.4 pF on ``vbn``.
      - minor
      - The 200 ns limit holds. At ``vctrl_lo`` the last part of the time is a slow tail of ``vbp`` and ``vbn`` (a few millivolts over 100 ns at ss_hot), which moves the slow ring's period by several percent.
      - Startup bench in CI at every corner.
