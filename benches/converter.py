@@ -1,5 +1,3 @@
-"""Loop gains of the converter's feedback loops, each broken at a gate of a copy of vco_d2s opened there."""
-
 import re
 import subprocess
 import sys

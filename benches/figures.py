@@ -1,5 +1,3 @@
-"""Printing of bench figures as 'name = number' lines, shared by the post scripts and the command benches."""
-
 import sys
 
 

@@ -1,5 +1,3 @@
-"""Phase margin of a loop gain read from an ngspice AC sweep."""
-
 import numpy
 
 from waveform import MeasureError

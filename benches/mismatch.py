@@ -1,5 +1,3 @@
-"""Record of the duty bench's mismatch samples, one line a sample, failures included."""
-
 import re
 import statistics
 import sys

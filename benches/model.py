@@ -1,5 +1,3 @@
-"""Model bench: block sweeps and two ring runs fit the model, Icarus runs it, and whole-VCO runs at other controls judge it."""
-
 import csv
 import math
 import os

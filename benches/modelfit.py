@@ -1,8 +1,3 @@
-"""Fits of the real-number model's laws to block simulations of the VCO.
-
-Every law is written as model/vco.sv evaluates it, so that a fitted parameter means the same in both.
-"""
-
 import math
 from dataclasses import dataclass, fields
 

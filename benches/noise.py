@@ -1,5 +1,3 @@
-"""Period jitter of the ring at 1.2 GHz, an estimate from .noise on stage 1 held at its crossing."""
-
 import math
 import re
 import subprocess

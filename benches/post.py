@@ -1,5 +1,3 @@
-"""Figures of the VCO decks, read from the wrdata files that each deck leaves in its run folder."""
-
 import os
 import sys
 from pathlib import Path

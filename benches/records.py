@@ -1,5 +1,3 @@
-"""Readers of the run folders and records that the datasheet plots are drawn from."""
-
 import csv
 import fcntl
 import math

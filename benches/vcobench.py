@@ -1,5 +1,3 @@
-"""Command benches of the VCO that search the control for a frequency, or sweep it."""
-
 import concurrent.futures
 import os
 import re

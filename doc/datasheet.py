@@ -1,5 +1,3 @@
-"""Tables of the datasheet, written into doc/tables/ from a finished CI run."""
-
 import argparse
 import sys
 import tomllib
@@ -139,7 +137,7 @@ def current_table(run):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Writes the datasheet tables into doc/tables from a finished CI run.")
     parser.add_argument("--run", default="build/signoff/vco", help="run folder of signoff/vco.toml")
     parser.add_argument("--values", default="build/signoff/vco/spec/values.csv")
     parser.add_argument("--core-values", default="build/signoff/vco_core/spec/values.csv")

@@ -1,4 +1,3 @@
-# Run as: klayout -zz -r doc/layout_picture.py -rd gds=GDS -rd png=PNG
 import pya
 
 # LAYERS

@@ -1,5 +1,3 @@
-"""Merges the parallel fingers of an extracted SPICE netlist into multi-finger devices."""
-
 import argparse
 import re
 import sys
@@ -73,7 +71,7 @@ def merge(lines):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Merges the parallel fingers of an extracted SPICE netlist into multi-finger devices.")
     parser.add_argument("netlist", type=Path)
     parser.add_argument("output", type=Path)
     arguments = parser.parse_args(argv[1:])

@@ -1,4 +1,4 @@
-// Real-number model of the differential ring VCO, frequency from control voltage, supply and temperature.
+// Real-number model of the differential ring VCO.
 `timescale 1ps / 1fs
 
 module vco #(

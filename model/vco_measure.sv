@@ -1,4 +1,4 @@
-// Measurement bench of the VCO model: frequency at given controls, the 1.2 GHz control, a supply sweep and a supply ramp.
+// Measurement bench of the VCO model.
 `timescale 1ps / 1fs
 `include "vco_params.svh"
 

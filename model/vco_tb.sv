@@ -1,4 +1,4 @@
-// Self-checking testbench of the VCO model: known answers, tuning, supply and temperature, start from time zero, and a long supply ramp.
+// Self-checking testbench of the VCO model.
 `timescale 1ps / 1fs
 `include "vco_params_tt.svh"
 
