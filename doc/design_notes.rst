@@ -655,8 +655,12 @@ Extraction
 The sizes are parameters at the top of the script. ``make layout`` writes ``build/gds/vco_core.gds``, and
 ``signoff/vco_core.toml`` holds the tuning rows on the extracted core with the other blocks as
 schematics. ``signoff/vco.toml`` gives ``vco_core`` its layout, so every bench of the whole VCO
-simulates the extracted core. The schematic ``spice/vco_core.sp`` lost its estimated wire loads when
-the core was drawn, because LVS compares the layout against it. The ``operating`` bench reads device
+simulates the extracted core. The ring's wire loads are in ``spice/vco_core_wires.sp``, one capacitor a
+net with the values that Magic extracted from the drawn core (7 fF on a ring node, 10 fF on ``ph3p`` and
+``ph3n``, 100 fF on ``vbn``). ``spice/vco_core.sp`` instances it, and LVS reads an empty stub of the same
+cell (``layout/vco_core_wires_empty.sp``), so schematic runs carry the wiring and the comparison sees only
+devices. The routes between blocks are in ``spice/vco_wires.sp``, which the top and the loop benches share.
+The ``operating`` bench reads device
 values inside ``vco_core`` by instance name, which the extracted netlist does not keep, so it must run
 with ``--schematic``.
 
@@ -1014,8 +1018,8 @@ there. The part below f\ :sub:`0` holds 7 to 18% of the noise power.
 The DC crossing of stage 1 lies 13 to 58 mV from the crossing level of the running ring, so stage 2,
 the load, sees a slightly different input common mode than it does in the ring.
 
-The bench also runs on the schematic core, which has no wire loads since the core was drawn. With
-``--schematic`` at tt (commit 287b06a) it found 0.3958 V for 1.1956 GHz and gave a slope of
+The bench also runs on the schematic core. With ``--schematic`` at tt (commit 287b06a, before the wire
+loads went back into the schematic) it found 0.3958 V for 1.1956 GHz and gave a slope of
 4.904 V/ns, 2114.8 uV of stage noise and a period jitter of 1219.7 fs.
 
 Each run took 67 to 83 s on one thread, almost all of it in the five transients of the search. The
