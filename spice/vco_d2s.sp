@@ -1,19 +1,22 @@
-.subckt vco_d2s vdd vss inp inn out
+.subckt vco_d2s vdd vss inp inn vbn hold out
 
 * INPUT PAIR
 xpairp amp inp tail vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ small, because stage 4 alone carries it
 xpairn mirror inn tail vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * MIRROR LOAD
-xdiode mirror mirror vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ wide, so its own gm outgrows the fixed load on the mirror node
-xmirror amp mirror vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ drains inside, so amp carries the smaller junction
+xdiode mirror mirror top vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ narrow, so the mirror pole stays far above the ring at a quarter of a ring tail's current
+xmirror amp mirror top vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * TAIL
-* The tail gate takes the diode node's mean through a resistor, with the tail's own gate as the capacitor.
-* Tied straight to the diode node, that gate loaded the mirror pole, and the amplifier could not follow the
-* ring above about 2 GHz at ss_cold.
-xtail tail tailgate vss vss sg13_lv_nmos w=48u l=0.5u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u $ wide for current at ss_cold, where the self-bias leaves it little overdrive
-xfilter mirror tailgate vss rhigh w=0.5u l=7u $ about 20 kOhm, a few ns with the tail gate
+* The tail is a copy of the ring's own tails on vbn, so the amplifier's current follows the ring's rather than
+* the supply. Its gate must stay on vbn with no filter or switch, because vbn also sets every ring tail.
+xtail tail vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ 8 of the ring tail's 32 fingers of 2/0.5 um; fewer fingers give more room at the ss_cold crossing
+
+* HOLD
+xholdp holdlow hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xholdn holdlow hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xheader top hold vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ cuts the amplifier while held; about 10 mV across it when running
 
 * COUPLING
 * The amplifier's mean level moves with mismatch, so it is blocked here and the inverter below switches
@@ -21,8 +24,12 @@ xfilter mirror tailgate vss rhigh w=0.5u l=7u $ about 20 kOhm, a few ns with the
 xcouple gate amp cap_cmim w=6u l=6u $ 54 fF, bottom plate on the driven side
 
 * SELF-BIASED INVERTER
+* While held, the footer opens the pull-down and sharp is pulled high, so gate follows sharp up through the
+* feedback resistor and no current flows in the inverter or the resistor.
 xinvp sharp gate vdd vdd sg13_lv_pmos w=3.4u l=0.13u ng=2 as=1.156p ad=0.646p ps=8.16u pd=4.16u
-xinvn sharp gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xinvn sharp gate foot vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xfoot foot holdlow vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ twice the inverter's NMOS, so it adds little to the falling edge
+xpullup sharp holdlow vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xfeedback sharp gate vss rhigh w=0.5u l=17u $ about 50 kOhm, 3 ns with the gate node; rhigh for its low capacitance per ohm
 
 * OUTPUT INVERTER
@@ -35,7 +42,8 @@ xoutn out sharp vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36
 xwamp amp vss cparasitic c=4f $ includes the coupling capacitor's bottom plate
 xwmirror mirror vss cparasitic c=2f
 xwtail tail vss cparasitic c=2f
-xwtailgate tailgate vss cparasitic c=1f
+xwtop top vss cparasitic c=2f
 xwgate gate vss cparasitic c=2f
 xwsharp sharp vss cparasitic c=2f
+xwholdlow holdlow vss cparasitic c=1f
 .ends vco_d2s
