@@ -41,35 +41,58 @@ def run_ngspice(folder, name, what):
         raise SimulationFailed(f"ngspice failed {what}; see {folder / name}.log")
 
 
-BLOCK_SUPPLIES = {"xbias": "vdd_bias", "xota": "vdd_ota", "xcore": "vdd_core", "xd2s": "vdd_converter"}
+# Blocks that the top must hold. Any other instance on vdd, such as a later block, is split off as well.
+BLOCKS = ("xbias", "xota", "xcore", "xd2s")
+NAMES = {"xd2s": "converter"}
+
+
+def block_name(instance):
+    return NAMES.get(instance, instance[1:])
+
+
+def block_supplies(text):
+    """{instance: supply pin} for every instance of the top (spice/vco.sp) that takes vdd, in the top's order."""
+    supplies, inside = {}, False
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if words[:2] == [".subckt", "vco"]:
+            inside = True
+        elif words[:2] == [".ends", "vco"]:
+            inside = False
+        elif inside and words and words[0].lower().startswith("x") and "vdd" in words[1:]:
+            if words[1] != "vdd":
+                raise SimulationFailed(f"spice/vco.sp: {words[0]} does not take vdd as its first node")
+            supplies[words[0]] = f"vdd_{block_name(words[0])}"
+    missing = [block for block in BLOCKS if block not in supplies]
+    if missing:
+        raise SimulationFailed(f"spice/vco.sp: the top has no {', '.join(missing)}")
+    return supplies
 
 
 def split_top(text):
     """The top netlist (spice/vco.sp) with each block on its own supply pin, so that a bench can read the current by block."""
-    lines, found = [], set()
+    supplies = block_supplies(text)
+    lines = []
     for line in text.splitlines():
         words = line.split()
         if words[:2] == [".subckt", "vco"]:
-            line = " ".join([".subckt vco_split", *BLOCK_SUPPLIES.values(), *words[3:]])
+            line = " ".join([".subckt vco_split", *supplies.values(), *words[3:]])
         elif words[:2] == [".ends", "vco"]:
             line = ".ends vco_split"
-        elif words and words[0] in BLOCK_SUPPLIES:
-            if words[1] != "vdd":
-                raise SimulationFailed(f"spice/vco.sp: {words[0]} does not take vdd as its first node")
-            line = " ".join([words[0], BLOCK_SUPPLIES[words[0]], *words[2:]])
-            found.add(words[0])
+        elif words and words[0] in supplies:
+            line = " ".join([words[0], supplies[words[0]], *words[2:]])
         lines.append(line)
     text = "\n".join(lines) + "\n"
-    if text.count("vco_split") != 2 or found != set(BLOCK_SUPPLIES):
+    if text.count("vco_split") != 2 or " vdd " in text:
         raise SimulationFailed("spice/vco.sp: the top could not be split by block")
     return text
 
 
-def transient(label, lines, vectors, volts, control, step="2p"):
+def transient(label, lines, vectors, volts, control, step="2p", stop=STOP, running=True):
     """Writes and runs one transient deck of the whole VCO in its own folder, and reads the vectors it saves.
 
     lines hold the deck's own part: the top, its supplies and its fixture. vectors maps each name read
-    back to the vector that ngspice saves for it.
+    back to the vector that ngspice saves for it. With running false the ring starts from its DC point.
     """
     folder = Path(setting("dir")) / label
     folder.mkdir(parents=True, exist_ok=True)
@@ -79,9 +102,9 @@ def transient(label, lines, vectors, volts, control, step="2p"):
         f".include {os.path.abspath(setting('header'))}",
         f".include {os.path.abspath(setting('netlist'))}",
         *lines,
-        f".include {ROOT}/benches/running.sp",
+        *([f".include {ROOT}/benches/running.sp"] if running else []),
         f".param vctrl={control} tkick=0 vdd_start={{vdd}} t_ramp=1 ring_start={0.7 * volts:.6g}",
-        f".tran {step} {STOP} 0 {step}",
+        f".tran {step} {stop} 0 {step}",
         ".control",
         f"save {saved}",
         "run",
@@ -100,23 +123,25 @@ def transient(label, lines, vectors, volts, control, step="2p"):
 def simulate_by_block(label, control, volts):
     """One transient of the whole VCO with each block's supply current read on its own.
 
-    Returns (time, clk_out, {block: supply current}).
+    Returns (time, clk_out, {block name: supply current}).
     """
     folder = Path(setting("dir")) / label
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "vco_split.sp").write_text(split_top((ROOT / "spice/vco.sp").read_text()))
-    currents = [f"i(v{supply})" for supply in BLOCK_SUPPLIES.values()]
+    top = (ROOT / "spice/vco.sp").read_text()
+    supplies = block_supplies(top)
+    (folder / "vco_split.sp").write_text(split_top(top))
+    currents = [f"i(v{supply})" for supply in supplies.values()]
     lines = [
         ".include vco_split.sp",
         f".include {ROOT}/benches/sources.sp",
         f"vsupply vdd 0 {volts}",
-        *(f"v{supply} vdd {supply} 0" for supply in BLOCK_SUPPLIES.values()),
-        f"xvco {' '.join(BLOCK_SUPPLIES.values())} 0 vctrl iref clk_out vco_split",
+        *(f"v{supply} vdd {supply} 0" for supply in supplies.values()),
+        f"xvco {' '.join(supplies.values())} 0 vctrl iref clk_out vco_split",
         f".include {ROOT}/benches/kick.sp",
     ]
     time, values = transient(label, lines, {"clk_out": "v(clk_out)", **{current: current for current in currents}},
                              volts, control)
-    return time, values["clk_out"], {block: values[f"i(v{supply})"] for block, supply in BLOCK_SUPPLIES.items()}
+    return time, values["clk_out"], {block_name(block): values[f"i(v{supply})"] for block, supply in supplies.items()}
 
 
 def simulate(label, control, volts, step="2p", nodes=()):
@@ -207,9 +232,9 @@ def power_bench():
 
     # The meters sit between vsupply and each block, so each reads the current that the block draws as positive.
     time, clock, blocks = simulate_by_block("blocks", result.x, volts)
-    for block, name in (("xbias", "bias"), ("xota", "ota"), ("xcore", "core"), ("xd2s", "converter")):
-        figures[f"idd_{name}_ua"] = 1e6 * mean_over_periods(time, blocks[block], clock, volts / 2, CYCLES)
-    figures["idd_blocks_ma"] = sum(figures[f"idd_{name}_ua"] for name in ("bias", "ota", "core", "converter")) / 1e3
+    for name, current in blocks.items():
+        figures[f"idd_{name}_ua"] = 1e6 * mean_over_periods(time, current, clock, volts / 2, CYCLES)
+    figures["idd_blocks_ma"] = sum(figures[f"idd_{name}_ua"] for name in blocks) / 1e3
     return figures
 
 

@@ -1,8 +1,8 @@
 .subckt vco_d2s vdd vss inp inn vbn hold out
 
 * INPUT PAIR
-xpairp amp inp tail vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ small, because stage 4 alone carries it
-xpairn mirror inn tail vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpairp amp inp tail vss sg13_lv_nmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 4 um for a low Vgs at the crossing, so the tail keeps its headroom at ss; stage 4 alone carries it
+xpairn mirror inn tail vss sg13_lv_nmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * MIRROR LOAD
 xdiode mirror mirror top vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ narrow, so the mirror pole stays far above the ring at a quarter of a ring tail's current
@@ -11,7 +11,7 @@ xmirror amp mirror top vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9
 * TAIL
 * The tail is a copy of the ring's own tails on vbn, so the amplifier's current follows the ring's rather than
 * the supply. Its gate must stay on vbn with no filter or switch, because vbn also sets every ring tail.
-xtail tail vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ 8 of the ring tail's 32 fingers of 2/0.5 um; fewer fingers give more room at the ss_cold crossing
+xtail tail vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ 8 of the ring tail's 32 fingers of 2/0.5 um; 6 fingers gave more headroom but 54% duty at ss_cold
 
 * HOLD
 xholdp holdlow hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

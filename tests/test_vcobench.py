@@ -50,7 +50,7 @@ def test_supply_spread_is_positive_when_frequency_falls_with_supply(corner):
     assert vcobench.supply_bench()["df_pct"] == pytest.approx(1.0, rel=0.05)
 
 
-BLOCK_CURRENTS = {"xbias": 60e-6, "xota": 20e-6, "xcore": 900e-6, "xd2s": 320e-6}
+BLOCK_CURRENTS = {"bias": 60e-6, "ota": 20e-6, "core": 900e-6, "converter": 320e-6}
 
 
 def fake_blocks(label, control, volts):
@@ -200,13 +200,36 @@ def test_split_top_gives_each_block_its_supply():
     text = vcobench.split_top(TOP)
     assert ".subckt vco_split vdd_bias vdd_ota vdd_core vdd_converter vss vctrl iref clk_out" in text
     assert "xcore vdd_core vss vbp vbn rep" in text
-    assert "xd2s vdd_converter vss ph3p ph3n clk_out vco_d2s" in text
+    assert "xd2s vdd_converter vss ph3p ph3n vbn" in text
     assert " vdd " not in text.replace("vdd_", "")
+
+
+def test_split_top_finds_a_new_block_by_itself():
+    top = TOP.replace(".ends vco", "xstart vdd vss ph0p ph0n hold vco_start\n.ends vco")
+    assert vcobench.block_supplies(top)["xstart"] == "vdd_start"
+    text = vcobench.split_top(top)
+    assert ".subckt vco_split vdd_bias vdd_ota vdd_core vdd_converter vdd_start vss" in text
+    assert "xstart vdd_start vss ph0p ph0n hold vco_start" in text
+
+
+def test_power_reads_every_block_it_is_given(corner):
+    corner.setattr(vcobench, "simulate", fake(tuning_curve, current=-1.3e-3))
+
+    def with_start(label, control, volts):
+        time, clock, blocks = fake_blocks(label, control, volts)
+        return time, clock, {**blocks, "start": numpy.full_like(time, 5e-6)}
+
+    corner.setattr(vcobench, "simulate_by_block", with_start)
+    figures = vcobench.power_bench()
+    assert figures["idd_start_ua"] == pytest.approx(5, rel=1e-6)
+    assert figures["idd_blocks_ma"] == pytest.approx(1.305, rel=1e-6)
 
 
 def test_split_top_refuses_a_block_off_vdd():
     with pytest.raises(vcobench.SimulationFailed):
         vcobench.split_top(TOP.replace("xota vdd vss", "xota vss vdd"))
+    with pytest.raises(vcobench.SimulationFailed):
+        vcobench.split_top(TOP.replace(".ends vco", "xstart vss vdd hold vco_start\n.ends vco"))
 
 
 def test_split_top_refuses_a_top_without_its_blocks():

@@ -23,7 +23,7 @@ rph3p ph3p vss 1meg
 rph3n ph3n vss 1meg
 .ends vco_core
 
-.subckt vco_d2s vdd vss inp inn out
+.subckt vco_d2s vdd vss inp inn vbn hold out
 rout out vss 1meg
 .ends vco_d2s
 
