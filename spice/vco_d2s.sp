@@ -1,8 +1,8 @@
 .subckt vco_d2s vdd vss inp inn vbn hold out
 
 * INPUT PAIR
-xpairp amp inp tail vss sg13_lv_nmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 4 um for a low Vgs at the crossing, so the tail keeps its headroom at ss; stage 4 alone carries it
-xpairn mirror inn tail vss sg13_lv_nmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xpairp amp inp tail vss sg13_lv_nmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ lowest Vgs at the crossing of the lengths tried (0.13 to 0.4 um), so the tail keeps its headroom at ss
+xpairn mirror inn tail vss sg13_lv_nmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * MIRROR LOAD
 xdiode mirror mirror top vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ narrow, so the mirror pole stays far above the ring at a quarter of a ring tail's current
