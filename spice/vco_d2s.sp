@@ -33,9 +33,10 @@ xpullup sharp holdlow vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p
 xfeedback sharp gate vss rhigh w=0.5u l=17u $ about 50 kOhm, 3 ns with the gate node; rhigh for its low capacitance per ohm
 
 * OUTPUT INVERTER
-* Its P/N ratio of 2.0 against 1.7 puts its trip point above the mean of sharp. That gives back the high time
-* that the mirror's delay takes from the amplifier's rising edge.
-xoutp out sharp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* Its P/N ratio of 1.85 against 1.7 puts its trip point above the mean of sharp. That gives back the high time
+* that the mirror's delay takes from the amplifier's rising edge. The ratio moves every corner together (about
+* 1.1% of duty from 2.0 to 1.7) and centres ss_cold and ff_hot, the two ends of the spread.
+xoutp out sharp vdd vdd sg13_lv_pmos w=3.7u l=0.13u ng=2 as=1.258p ad=0.703p ps=8.76u pd=4.46u
 xoutn out sharp vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 
 * WIRE LOADS
