@@ -146,10 +146,10 @@ clk_out.
 | tune | deck | `vctrl_lo` and `vctrl_hi`, 30 ns each | `f_lo_ghz`, `f_hi_ghz` at the buffer's output over the last 5 cycles, and `swing_lo_pct`, `swing_hi_pct` of clk_out |
 | supply | command | control searched for 1.2 GHz, then vdd from `vdd_lo` to `vdd_hi` in five steps | `df_pct`, the spread over 1.2 GHz |
 | duty | command | control searched for 1.6 GHz, 1 ps step | `duty_pct` at vdd/2 over 20 cycles |
-| power | command | control searched for 1.2 GHz, typical corner, then one run with each block on its own supply meter | `idd_ma`, mean vdd current over 10 whole periods, and the current of each block |
+| power | command | control searched for 1.2 GHz, then one run with each block of the top on its own supply meter | `idd_ma`, mean vdd current over 10 whole periods, and `idd_NAME_ua` of every instance of the top on vdd, so that a new block is listed without a change to the bench |
 | replica | deck | DC sweep of vctrl, 30 mismatch samples | `error_mv`, the largest abs(rep - vbp) |
 | stb | deck | loop broken at the OTA input, T from a voltage and a current injection, three controls | `pm_deg`, the least phase margin |
-| converter | command | converter opened at its tail gate and at its first inverter's gates, three controls | `pm_deg` of the self-bias loop, `pm_inverter_deg`, or the peak gain and gain margin of a loop that never reaches 0 dB, and each loop's least abs(1 + T) |
+| converter | command | the top with the converter opened at its first inverter's gates and `hold` low, the ring nodes joined so that the DC point is the balanced crossing, three controls; the same ring with `hold` asserted, 6 ns; the running ring at `vctrl_mid` with a 2 uA step into the inverter's gate node at 9 ns | `pm_deg`, the least margin of the inverter's self-bias loop (or its peak gain and gain margin where it never reaches 0 dB), least abs(1 + T); the tail's current, Vds and margin over its Vdsat at each control and the least, `tail_margin_mv`; `idle_converter_na`, `idle_buffer_na` and `idle_clk_out_mv`; the step's shift, overshoot and settling time of the gate's mean over each period |
 | startup | deck | vdd ramps from 0 in 20 ns, both ends of the control range, 250 ns | `t_start_ns`, until ten periods lie within 2% of the final one |
 | operating | deck | DC point at `vctrl_hi`, no row, run with `--schematic` since it reads devices by name | crossing headroom, converter branch currents, `stage_step_mv` (large when the DC point rests in the common-mode latch) |
 | bias_supply | deck | `vco_bias` alone with `vbp` held at its 1.08 V swing below VDD, vdd from 1.08 to 1.32 V, no row | `bias_shift_pct`, the largest spread of the current sunk from `vbp` over 0.3 to 0.6 V of control |
