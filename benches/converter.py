@@ -245,6 +245,8 @@ def step_response(time, value, clock, level, at):
                            f"{1e3 * spread:.3g} mV before it")
     overshoot = max(100 * ((mean - start) / shift - 1) for _, mean in after)
     outside = [index for index, (_, mean) in enumerate(after) if abs(mean - final) > SETTLED * abs(shift)]
+    if outside and outside[-1] >= len(after) - STEP_WINDOWS:
+        raise MeasureError("the mean had not settled by the end of the run")
     settled = after[outside[-1] + 1][0] if outside else after[0][0]
     return shift, max(overshoot, 0.0), settled - at
 
@@ -257,7 +259,7 @@ def ports_of(netlist, name):
 
 def loop_bench(folder, top, netlist):
     d2s = subcircuit(netlist, "vco_d2s")
-    ports = d2s[0].split()[2:]
+    ports = ports_of(netlist, "vco_d2s")
     cells = folder / "loop_cells.spice"
     cells.write_text("\n".join([
         f".include {setting('header')}",

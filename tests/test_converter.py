@@ -257,6 +257,12 @@ def test_step_reads_the_overshoot_of_a_ringing_loop():
     assert settle > 10e-9
 
 
+def test_step_still_moving_at_the_end_fails():
+    # A ring of 30 ns is still 20% off its final value 10 ns after the step
+    with pytest.raises(MeasureError, match="not settled"):
+        converter.step_response(*running(0.04, ring=(30e-9, 200e-9), stop=16e-9), 0.6, STEP)
+
+
 def test_step_that_moves_nothing_or_too_short_a_record_fails():
     with pytest.raises(MeasureError):
         converter.step_response(*running(0.0, settle=1e-9), 0.6, STEP)
