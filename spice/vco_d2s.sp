@@ -5,7 +5,7 @@ xpairp amp inp tail vss sg13_lv_nmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u
 xpairn mirror inn tail vss sg13_lv_nmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * MIRROR LOAD
-xdiode mirror mirror top vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ narrow, so the mirror pole stays far above the ring at a quarter of a ring tail's current
+xdiode mirror mirror top vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 8 um spread the duty over the corners further and 2 um gained nothing
 xmirror amp mirror top vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * TAIL
