@@ -18,10 +18,10 @@ iinject 0 forward dc 0 ac 0
 * current's shares into the back and forward sides. Plots ac1 to ac6 hold the voltage and current
 * injections at the low, mid and high control in turn.
 .control
-save back forward vinject#branch xvco.xd2s.tail xvco.ph3p
+save back forward vinject#branch xvco.xd2s.tail xvco.xd2s.tailsource xvco.ph3p
 op
 let tail_ua = 1e6 * @n.xvco.xd2s.xtail.nsg13_lv_nmos[ids]
-let tail_vds_mv = 1000 * v(xvco.xd2s.tail)
+let tail_vds_mv = 1000 * (v(xvco.xd2s.tail) - v(xvco.xd2s.tailsource))
 let tail_vdsat_mv = 1000 * @n.xvco.xd2s.xtail.nsg13_lv_nmos[vdss]
 let tail_margin_mv = tail_vds_mv - tail_vdsat_mv
 let crossing_v = v(xvco.ph3p)
@@ -46,7 +46,7 @@ wrdata loop_lo.dat gain_db phase_deg
 alter vcontrol dc=$&vctrl_mid
 op
 let tail_ua = 1e6 * @n.xvco.xd2s.xtail.nsg13_lv_nmos[ids]
-let tail_vds_mv = 1000 * v(xvco.xd2s.tail)
+let tail_vds_mv = 1000 * (v(xvco.xd2s.tail) - v(xvco.xd2s.tailsource))
 let tail_vdsat_mv = 1000 * @n.xvco.xd2s.xtail.nsg13_lv_nmos[vdss]
 let tail_margin_mv = tail_vds_mv - tail_vdsat_mv
 let crossing_v = v(xvco.ph3p)
@@ -71,7 +71,7 @@ wrdata loop_mid.dat gain_db phase_deg
 alter vcontrol dc=$&vctrl_hi
 op
 let tail_ua = 1e6 * @n.xvco.xd2s.xtail.nsg13_lv_nmos[ids]
-let tail_vds_mv = 1000 * v(xvco.xd2s.tail)
+let tail_vds_mv = 1000 * (v(xvco.xd2s.tail) - v(xvco.xd2s.tailsource))
 let tail_vdsat_mv = 1000 * @n.xvco.xd2s.xtail.nsg13_lv_nmos[vdss]
 let tail_margin_mv = tail_vds_mv - tail_vdsat_mv
 let crossing_v = v(xvco.ph3p)

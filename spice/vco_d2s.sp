@@ -5,18 +5,21 @@ xpairp amp inp tail vss sg13_lv_nmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u
 xpairn mirror inn tail vss sg13_lv_nmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * MIRROR LOAD
-xdiode mirror mirror top vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 8 um spread the duty over the corners further and 2 um gained nothing
-xmirror amp mirror top vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xdiode mirror mirror vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 8 um spread the duty over the corners further and 2 um gained nothing
+xmirror amp mirror vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * TAIL
 * The tail is a copy of the ring's own tails on vbn, so the amplifier's current follows the ring's rather than
 * the supply. Its gate must stay on vbn with no filter or switch, because vbn also sets every ring tail.
-xtail tail vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ 8 of the ring tail's 32 fingers of 2/0.5 um; 6 fingers gave more headroom but 54% duty at ss_cold
+xtail tail vbn tailsource vss sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ 8 of the ring tail's 32 fingers of 2/0.5 um; 6 fingers gave more headroom but 54% duty at ss_cold
 
 * HOLD
 xholdp holdlow hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xholdn holdlow hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xheader top hold vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ cuts the amplifier while held; about 10 mV across it when running
+* The amplifier is cut at the tail's source, so amp floats up beside gate and the coupling capacitor keeps
+* its running charge. Cut at the top, amp fell to 0 V while held and on release pushed gate above VDD, and
+* clk_out stayed high for about 6 ns before a runt pulse.
+xtailswitch tailsource holdlow vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ about 9 mV across it when running
 
 * COUPLING
 * The amplifier's mean level moves with mismatch, so it is blocked here and the inverter below switches
@@ -43,7 +46,7 @@ xoutn out sharp vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36
 xwamp amp vss cparasitic c=4f $ includes the coupling capacitor's bottom plate
 xwmirror mirror vss cparasitic c=2f
 xwtail tail vss cparasitic c=2f
-xwtop top vss cparasitic c=2f
+xwtailsource tailsource vss cparasitic c=2f
 xwgate gate vss cparasitic c=2f
 xwsharp sharp vss cparasitic c=2f
 xwholdlow holdlow vss cparasitic c=1f
