@@ -4,11 +4,17 @@ from pathlib import Path
 
 from figures import report
 from loop import phase_margin
-from waveform import MeasureError, frequency, read_wrdata, settle_time, step_response, step_time, swing
+from waveform import (MeasureError, frequency, pulses_after, read_wrdata, running_since, settle_time, step_response,
+                      step_time, swing)
 
 CYCLES = 20
 TUNE_CYCLES = 5
 RAIL_SPAN = 50e-9
+# The start circuit is given this long to see the still ring before clk_out is judged.
+RELEASE_SETTLE = 5e-9
+# A final period longer than this is no oscillation at the release bench's controls.
+RELEASE_LONGEST = 2e-9
+RELEASE_RUNS = (("lo", "hi"), ("lo", "vdd"), ("hi", "hi"), ("hi", "vdd"))
 
 
 class NotToggling(Exception):
@@ -21,6 +27,13 @@ def folder():
 
 def supply():
     return float(os.environ["SIGNOFF_VDD"])
+
+
+def parameter(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value in (None, ""):
+        raise MeasureError(f"SIGNOFF_{name.upper()} is not set")
+    return float(value)
 
 
 def clock_wave(name, vectors=("clk_out",)):
@@ -104,7 +117,44 @@ def rail_step():
     }
 
 
-BENCHES = {"clock": clock, "tune": tune, "startup": startup, "stb": stb, "rail_step": rail_step}
+def release_run(name, volts):
+    """Figures of one release of a still ring: when it runs, clk_out's highest level before that, and the kicks."""
+    vectors = ("xvco.ph3p", "xvco.ph3n", "clk_out", "xvco.xstart.kick", "xvco.hold")
+    time, values = read_wrdata(folder() / f"release_{name}.dat", vectors)
+    start = guarded(running_since, time, values["xvco.ph3p"] - values["xvco.ph3n"], longest=RELEASE_LONGEST)
+    found = {
+        "t_run_ns": start * 1e9,
+        "kicks": pulses_after(time, values["xvco.xstart.kick"], volts / 2, 0.0),
+        "kicks_running": pulses_after(time, values["xvco.xstart.kick"], volts / 2, start),
+        "holds_running": pulses_after(time, values["xvco.hold"], volts / 2, start),
+    }
+    still = (time >= RELEASE_SETTLE) & (time <= start)
+    if still.any():
+        found["clk_still_pct"] = 100 * float(values["clk_out"][still].max()) / volts
+    return found
+
+
+def release():
+    """Every run must give its time to run; the clock level is read only where the ring was still after the settle time."""
+    found, levels = {}, []
+    for supply_end, control in RELEASE_RUNS:
+        volts = parameter(f"vdd_{supply_end}")
+        run = release_run(f"{supply_end}_{control}", volts)
+        for key, value in run.items():
+            found[f"{key}_{supply_end}_{control}"] = value
+        if "clk_still_pct" in run:
+            levels.append(run["clk_still_pct"])
+    if not levels:
+        raise NotToggling(f"the ring ran within {RELEASE_SETTLE * 1e9:g} ns in every run, so no clock level was judged")
+    runs = [f"{supply_end}_{control}" for supply_end, control in RELEASE_RUNS]
+    found["t_run_ns"] = max(found[f"t_run_ns_{run}"] for run in runs)
+    found["clk_still_pct"] = max(levels)
+    found["kicks_running"] = sum(found[f"kicks_running_{run}"] for run in runs)
+    found["holds_running"] = sum(found[f"holds_running_{run}"] for run in runs)
+    return found
+
+
+BENCHES = {"clock": clock, "tune": tune, "startup": startup, "stb": stb, "rail_step": rail_step, "release": release}
 
 
 def main(argv):

@@ -41,7 +41,8 @@ def run_ngspice(folder, name, what):
         raise SimulationFailed(f"ngspice failed {what}; see {folder / name}.log")
 
 
-BLOCK_SUPPLIES = {"xbias": "vdd_bias", "xota": "vdd_ota", "xcore": "vdd_core", "xd2s": "vdd_converter"}
+BLOCK_SUPPLIES = {"xbias": "vdd_bias", "xota": "vdd_ota", "xcore": "vdd_core", "xd2s": "vdd_converter",
+                  "xstart": "vdd_start"}
 
 
 def split_top(text):
@@ -207,9 +208,9 @@ def power_bench():
 
     # The meters sit between vsupply and each block, so each reads the current that the block draws as positive.
     time, clock, blocks = simulate_by_block("blocks", result.x, volts)
-    for block, name in (("xbias", "bias"), ("xota", "ota"), ("xcore", "core"), ("xd2s", "converter")):
+    for block, name in (("xbias", "bias"), ("xota", "ota"), ("xcore", "core"), ("xd2s", "converter"), ("xstart", "start")):
         figures[f"idd_{name}_ua"] = 1e6 * mean_over_periods(time, blocks[block], clock, volts / 2, CYCLES)
-    figures["idd_blocks_ma"] = sum(figures[f"idd_{name}_ua"] for name in ("bias", "ota", "core", "converter")) / 1e3
+    figures["idd_blocks_ma"] = sum(figures[f"idd_{name}_ua"] for name in ("bias", "ota", "core", "converter", "start")) / 1e3
     return figures
 
 

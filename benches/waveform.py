@@ -198,6 +198,37 @@ def settle_time(time, value, level, count=10, tolerance=0.02):
                        f"period ({periods[-1]:.4g} s)")
 
 
+def running_since(time, value, count=10, tolerance=0.02, longest=None):
+    """Time (s) from which a differential oscillator record runs steadily.
+
+    Edges are the rising crossings of zero. The result is the first edge of the first run of count
+    consecutive periods that each lie within tolerance (relative) of the final period, the last whole one
+    in the record. A final period longer than longest (s) is no oscillation.
+    """
+    if int(count) != count or count < 1:
+        raise ValueError(f"count must be a positive whole number, not {count!r}")
+    count = int(count)
+    rises = crossings(time, value, 0.0, "rise")
+    if len(rises) < count + 1:
+        raise MeasureError(f"{len(rises)} rising crossings of zero, need {count + 1}")
+
+    periods = np.diff(rises)
+    if longest is not None and periods[-1] > longest:
+        raise MeasureError(f"final period {periods[-1]:.4g} s is longer than {longest:.4g} s")
+    close = np.abs(periods - periods[-1]) <= tolerance * periods[-1]
+    run = 0
+    for index, within in enumerate(close):
+        run = run + 1 if within else 0
+        if run == count:
+            return float(rises[index + 1 - count])
+    raise MeasureError(f"no {count} consecutive periods within {100 * tolerance:g}% of the final "
+                       f"period ({periods[-1]:.4g} s)")
+
+
+def pulses_after(time, value, level, start):
+    """Number of rising crossings of level after start (s)."""
+    return int(np.count_nonzero(crossings(time, value, level, "rise") > start))
+
 # STEP RESPONSE
 
 def step_time(time, value, least=0.01):

@@ -40,7 +40,8 @@ NOISE_FIGURES = (
 )
 
 BLOCKS = (("idd_core_ua", "Ring and replica (vco_core)"), ("idd_converter_ua", "Converter (vco_d2s)"),
-          ("idd_bias_ua", "Bias path (vco_bias)"), ("idd_ota_ua", "Replica OTA (vco_ota)"))
+          ("idd_bias_ua", "Bias path (vco_bias)"), ("idd_ota_ua", "Replica OTA (vco_ota)"),
+          ("idd_start_ua", "Start circuit (vco_start)"))
 
 
 class DatasheetError(Exception):

@@ -50,7 +50,7 @@ def test_supply_spread_is_positive_when_frequency_falls_with_supply(corner):
     assert vcobench.supply_bench()["df_pct"] == pytest.approx(1.0, rel=0.05)
 
 
-BLOCK_CURRENTS = {"xbias": 60e-6, "xota": 20e-6, "xcore": 900e-6, "xd2s": 320e-6}
+BLOCK_CURRENTS = {"xbias": 60e-6, "xota": 20e-6, "xcore": 899e-6, "xd2s": 320e-6, "xstart": 1e-6}
 
 
 def fake_blocks(label, control, volts):
@@ -64,7 +64,8 @@ def test_power_is_positive_supply_current_in_milliamperes(corner):
     figures = vcobench.power_bench()
     assert figures["f_ghz"] == pytest.approx(1.2, rel=0.005)
     assert figures["idd_ma"] == pytest.approx(1.3, rel=0.01)
-    assert figures["idd_core_ua"] == pytest.approx(900, rel=1e-6)
+    assert figures["idd_core_ua"] == pytest.approx(899, rel=1e-6)
+    assert figures["idd_start_ua"] == pytest.approx(1, rel=1e-6)
     assert figures["idd_converter_ua"] == pytest.approx(320, rel=1e-6)
     assert figures["idd_bias_ua"] == pytest.approx(60, rel=1e-6)
     assert figures["idd_blocks_ma"] == pytest.approx(1.3, rel=1e-6)
@@ -198,9 +199,10 @@ TOP = (Path(__file__).resolve().parents[1] / "spice/vco.sp").read_text()
 
 def test_split_top_gives_each_block_its_supply():
     text = vcobench.split_top(TOP)
-    assert ".subckt vco_split vdd_bias vdd_ota vdd_core vdd_converter vss vctrl iref clk_out" in text
+    assert ".subckt vco_split vdd_bias vdd_ota vdd_core vdd_converter vdd_start vss vctrl iref clk_out" in text
     assert "xcore vdd_core vss vbp vbn rep" in text
-    assert "xd2s vdd_converter vss ph3p ph3n clk_out vco_d2s" in text
+    assert "xd2s vdd_converter vss ph3p ph3n vbn hold clk_out vco_d2s" in text
+    assert "xstart vdd_start vss ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n hold vco_start" in text
     assert " vdd " not in text.replace("vdd_", "")
 
 
