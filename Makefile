@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all tuning test model-test model-params layout pex rules picture plots datasheet check signoff crossings crossings-all duty-mismatch lock clean
+.PHONY: all tuning test model-test model-params layout pex rules picture plots datasheet check signoff crossings crossings-all duty-mismatch slow-ramps lock clean
 
 all: tuning
 
@@ -106,6 +106,23 @@ duty-mismatch: pex
 	echo "signoff sim exit status: ss_cold $$(cat $(MISMATCH_OUT)_ss_cold.status), ff_hot $$(cat $(MISMATCH_OUT)_ff_hot.status)" >> doc/duty_mismatch.txt
 	cat doc/duty_mismatch.txt
 	test "$$(cat $(MISMATCH_OUT)_ss_cold.status)" = 0 && test "$$(cat $(MISMATCH_OUT)_ff_hot.status)" = 0
+
+# Start-up after 2 us supply ramps at the corners that the slow_ramp row leaves out, outside CI. The record keeps
+# each run's figures and exit status, and the target fails after writing it if any run failed.
+SLOW_RAMP_CORNERS := tt ff_cold ff_hot
+SLOW_RAMP_JOBS ?= 1
+SLOW_RAMP_OUT := build/signoff/slow_ramps
+slow-ramps: pex
+	mkdir -p build/signoff
+	echo $(SLOW_RAMP_CORNERS) | tr ' ' '\n' | xargs -P $(SLOW_RAMP_JOBS) -I{} sh -c \
+		'signoff sim signoff/vco.toml slow_ramp --corner {} --out $(SLOW_RAMP_OUT)_{} > $(SLOW_RAMP_OUT)_{}.log 2>&1; echo $$? > $(SLOW_RAMP_OUT)_{}.status'
+	( echo "slow_ramp bench, commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches signoff || echo ' with local changes')"; \
+		for corner in $(SLOW_RAMP_CORNERS); do \
+			grep "^slow_ramp $$corner:" $(SLOW_RAMP_OUT)_$$corner.log || echo "slow_ramp $$corner: no figures"; \
+			echo "signoff sim exit status: $$corner $$(cat $(SLOW_RAMP_OUT)_$$corner.status)"; \
+		done ) > doc/slow_ramps.txt
+	cat doc/slow_ramps.txt
+	for corner in $(SLOW_RAMP_CORNERS); do test "$$(cat $(SLOW_RAMP_OUT)_$$corner.status)" = 0 || exit 1; done
 
 lock:
 	signoff lock

@@ -15,6 +15,9 @@ RELEASE_SETTLE = 5e-9
 # A final period longer than this is no oscillation at the release bench's controls.
 RELEASE_LONGEST = 2e-9
 RELEASE_RUNS = (("lo", "hi"), ("lo", "vdd"), ("hi", "hi"), ("hi", "vdd"))
+BALANCED_RUNS = 10
+# the supply ramp of benches/slow_ramp.sp
+SLOW_RAMP = 2e-6
 
 
 class NotToggling(Exception):
@@ -154,7 +157,38 @@ def release():
     return found
 
 
-BENCHES = {"clock": clock, "tune": tune, "startup": startup, "stb": stb, "rail_step": rail_step, "release": release}
+def balanced():
+    """Runs from a balanced ring: those still at the end, and the latest start of those that run."""
+    still, starts, index = 0, [], 0
+    while (folder() / f"balanced_{index}.dat").exists():
+        time, values = read_wrdata(folder() / f"balanced_{index}.dat", ("xvco.ph3p", "xvco.ph3n", "xvco.xstart.kick"))
+        try:
+            starts.append(running_since(time, values["xvco.ph3p"] - values["xvco.ph3n"], longest=RELEASE_LONGEST))
+        except MeasureError as error:
+            print(f"# balanced run {index} is still: {error}")
+            still += 1
+        index += 1
+    if index < BALANCED_RUNS:
+        raise MeasureError(f"{index} balanced runs found, need {BALANCED_RUNS}")
+    found = {"runs": index, "still_runs": still}
+    if starts:
+        found["t_run_ns"] = 1e9 * max(starts)
+    return found
+
+
+def slow_ramp():
+    """Start-up after a 2 us ramp, timed from the end of the ramp, as the startup bench times it from zero."""
+    found = {}
+    ramp = SLOW_RAMP
+    for control in ("mid", "hi", "vdd"):
+        time, values = clock_wave(f"slow_ramp_{control}.dat")
+        after = time >= ramp
+        found[f"t_start_{control}_ns"] = (guarded(settle_time, time[after], values["clk_out"][after], supply() / 2) - ramp) * 1e9
+    found["t_start_ns"] = max(found[f"t_start_{control}_ns"] for control in ("mid", "hi", "vdd"))
+    return found
+
+
+BENCHES = {"clock": clock, "tune": tune, "startup": startup, "stb": stb, "rail_step": rail_step, "release": release, "balanced": balanced, "slow_ramp": slow_ramp}
 
 
 def main(argv):

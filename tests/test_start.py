@@ -125,3 +125,49 @@ def test_release_gives_no_figure_for_a_ring_that_stays_still(run, capsys):
     assert post.main(["post.py", "release"]) == 0
     printed = capsys.readouterr().out
     assert "no figure" in printed and "t_run_ns =" not in printed
+
+
+# BALANCED BENCH
+
+def balanced_runs(folder, starts):
+    for index, start in enumerate(starts):
+        time, value = ring(start, stop=32e-9)
+        write(folder / f"balanced_{index}.dat", time, 0.8 + value / 2, 0.8 - value / 2, numpy.zeros_like(time))
+
+
+def test_balanced_counts_still_runs_and_takes_the_latest_start(run):
+    balanced_runs(run, [3e-9, 40e-9, 12e-9, 2e-9, 5e-9, 40e-9, 4e-9, 6e-9, 7e-9, 8e-9])
+    figures = post.balanced()
+    assert figures["still_runs"] == 2
+    assert figures["runs"] == 10
+    assert figures["t_run_ns"] == pytest.approx(12, abs=0.02)
+
+
+def test_balanced_fails_on_missing_or_garbled_runs(run):
+    balanced_runs(run, [3e-9] * 9)
+    assert post.main(["post.py", "balanced"]) == 1
+    balanced_runs(run, [3e-9] * 10)
+    (run / "balanced_4.dat").write_text("0 1 0 1 0 0\nbad row\n")
+    assert post.main(["post.py", "balanced"]) == 1
+
+
+# SLOW RAMP BENCH
+
+def test_slow_ramp_times_from_the_end_of_the_ramp_and_takes_the_latest(run):
+    for control, settled in (("mid", 50e-9), ("hi", 120e-9), ("vdd", 80e-9)):
+        time = numpy.arange(0, 2.3e-6, 20e-12)
+        # ring runs during the ramp at a slower period, then at 1 GHz from the end of the ramp plus settled
+        period = numpy.where(time < post.SLOW_RAMP + settled, 1.37e-9, 1e-9)
+        phase = numpy.cumsum(20e-12 / period)
+        write(run / f"slow_ramp_{control}.dat", time, numpy.where(phase % 1.0 < 0.5, 1.2, 0.0))
+    figures = post.slow_ramp()
+    assert figures["t_start_ns"] == pytest.approx(figures["t_start_hi_ns"])
+    assert figures["t_start_hi_ns"] == pytest.approx(120 + 10, abs=2)
+    assert figures["t_start_mid_ns"] == pytest.approx(50 + 10, abs=2)
+
+
+def test_slow_ramp_fails_on_a_missing_run(run):
+    time = numpy.arange(0, 2.3e-6, 20e-12)
+    phase = numpy.cumsum(numpy.full_like(time, 20e-12 / 1e-9))
+    write(run / "slow_ramp_mid.dat", time, numpy.where(phase % 1.0 < 0.5, 1.2, 0.0))
+    assert post.main(["post.py", "slow_ramp"]) == 1
