@@ -9,7 +9,7 @@ import numpy
 
 from figures import report
 from search import SearchError, search_control
-from waveform import MeasureError, crossings, duty, frequency, mean_over_periods, read_wrdata
+from waveform import MeasureError, crossings, duty, frequency, mean_over_periods, pulses_after, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 CYCLES = 10
@@ -98,10 +98,11 @@ def transient(label, lines, vectors, volts, control, step="2p"):
         raise SimulationFailed(f"{label}: {error}") from error
 
 
-def simulate_by_block(label, control, volts):
+def simulate_by_block(label, control, volts, nodes=()):
     """One transient of the whole VCO with each block's supply current read on its own.
 
-    Returns (time, clk_out, {block: supply current}).
+    Returns (time, clk_out, {block: supply current}), and a dict of the voltages of the nodes named in nodes
+    as a fourth item when there are any.
     """
     folder = Path(setting("dir")) / label
     folder.mkdir(parents=True, exist_ok=True)
@@ -115,9 +116,12 @@ def simulate_by_block(label, control, volts):
         f"xvco {' '.join(BLOCK_SUPPLIES.values())} 0 vctrl iref clk_out vco_split",
         f".include {ROOT}/benches/kick.sp",
     ]
-    time, values = transient(label, lines, {"clk_out": "v(clk_out)", **{current: current for current in currents}},
-                             volts, control)
-    return time, values["clk_out"], {block: values[f"i(v{supply})"] for block, supply in BLOCK_SUPPLIES.items()}
+    vectors = {"clk_out": "v(clk_out)", **{current: current for current in currents}, **{node: f"v({node})" for node in nodes}}
+    time, values = transient(label, lines, vectors, volts, control)
+    blocks = {block: values[f"i(v{supply})"] for block, supply in BLOCK_SUPPLIES.items()}
+    if nodes:
+        return time, values["clk_out"], blocks, {node: values[node] for node in nodes}
+    return time, values["clk_out"], blocks
 
 
 def simulate(label, control, volts, step="2p", nodes=()):
@@ -234,7 +238,22 @@ def tuning_bench():
     return {f"f_{round(control * 1000)}mv_ghz": value / 1e9 for control, value in zip(controls, found)}
 
 
-BENCHES = {"supply": supply_bench, "duty": duty_bench, "power": power_bench, "tuning": tuning_bench}
+def quiet_bench():
+    """The start circuit on a running ring at 1.32 V, at the bottom of the control range and with the control at
+    VDD: its kicks, which must be none, and its own supply current."""
+    volts = float(setting("vdd_hi"))
+    figures = {}
+    for label, control in (("lo", float(setting("vctrl_lo"))), ("vdd", volts)):
+        time, clock, blocks, nodes = simulate_by_block(f"quiet_{label}", control, volts, nodes=("xvco.xstart.kick",))
+        periods = min(CYCLES, len(crossings(time, clock, volts / 2, "rise")) - 1)
+        current = mean_over_periods(time, blocks["xstart"], clock, volts / 2, max(periods, LEAST_CYCLES))
+        figures[f"idd_start_{label}_ua"] = 1e6 * current
+        figures[f"kicks_{label}"] = pulses_after(time, nodes["xvco.xstart.kick"], volts / 2, 0.0)
+    figures["idd_start_ua"] = max(figures["idd_start_lo_ua"], figures["idd_start_vdd_ua"])
+    figures["kicks"] = figures["kicks_lo"] + figures["kicks_vdd"]
+    return figures
+
+BENCHES = {"supply": supply_bench, "duty": duty_bench, "power": power_bench, "tuning": tuning_bench, "quiet": quiet_bench}
 
 
 def main(argv):

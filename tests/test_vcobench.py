@@ -214,3 +214,17 @@ def test_split_top_refuses_a_block_off_vdd():
 def test_split_top_refuses_a_top_without_its_blocks():
     with pytest.raises(vcobench.SimulationFailed):
         vcobench.split_top("\n".join(line for line in TOP.splitlines() if not line.startswith("xd2s")))
+
+
+def test_quiet_reads_the_start_circuit_and_counts_its_kicks(corner):
+    def simulate_by_block(label, control, volts, nodes=()):
+        time, clock = square(tuning_curve(control, volts), 0.5, volts)
+        kick = numpy.where((time > 10e-9) & (time < 12e-9) & (label == "quiet_vdd"), volts, 0.0)
+        blocks = {block: numpy.full_like(time, 2e-9 if label == "quiet_lo" else 5e-9) for block in vcobench.BLOCK_SUPPLIES}
+        return time, clock, blocks, {"xvco.xstart.kick": kick}
+
+    corner.setattr(vcobench, "simulate_by_block", simulate_by_block)
+    figures = vcobench.quiet_bench()
+    assert figures["kicks_lo"] == 0 and figures["kicks_vdd"] == 1 and figures["kicks"] == 1
+    assert figures["idd_start_lo_ua"] == pytest.approx(0.002, rel=1e-6)
+    assert figures["idd_start_ua"] == pytest.approx(0.005, rel=1e-6)
