@@ -107,9 +107,9 @@ duty-mismatch: pex
 	cat doc/duty_mismatch.txt
 	test "$$(cat $(MISMATCH_OUT)_ss_cold.status)" = 0 && test "$$(cat $(MISMATCH_OUT)_ff_hot.status)" = 0
 
-# Start-up after 2 us supply ramps at the corners that the slow_ramp row leaves out, outside CI. The record keeps
-# each run's figures and exit status, and the target fails after writing it if any run failed.
-SLOW_RAMP_CORNERS := tt ff_cold ff_hot
+# Start-up after 2 us supply ramps at every corner, outside CI, because one run costs more than ten CPU-minutes.
+# The record keeps each run's figures and exit status, and the target fails after writing it if any run failed.
+SLOW_RAMP_CORNERS := ss_cold ss_hot tt ff_cold ff_hot
 SLOW_RAMP_JOBS ?= 1
 SLOW_RAMP_OUT := build/signoff/slow_ramps
 slow-ramps: pex
