@@ -50,7 +50,7 @@ def test_supply_spread_is_positive_when_frequency_falls_with_supply(corner):
     assert vcobench.supply_bench()["df_pct"] == pytest.approx(1.0, rel=0.05)
 
 
-BLOCK_CURRENTS = {"bias": 60e-6, "ota": 20e-6, "core": 900e-6, "converter": 320e-6}
+BLOCK_CURRENTS = {"bias": 60e-6, "ota": 20e-6, "core": 899e-6, "converter": 320e-6, "start": 1e-6}
 
 
 def fake_blocks(label, control, volts):
@@ -64,7 +64,8 @@ def test_power_is_positive_supply_current_in_milliamperes(corner):
     figures = vcobench.power_bench()
     assert figures["f_ghz"] == pytest.approx(1.2, rel=0.005)
     assert figures["idd_ma"] == pytest.approx(1.3, rel=0.01)
-    assert figures["idd_core_ua"] == pytest.approx(900, rel=1e-6)
+    assert figures["idd_core_ua"] == pytest.approx(899, rel=1e-6)
+    assert figures["idd_start_ua"] == pytest.approx(1, rel=1e-6)
     assert figures["idd_converter_ua"] == pytest.approx(320, rel=1e-6)
     assert figures["idd_bias_ua"] == pytest.approx(60, rel=1e-6)
     assert figures["idd_blocks_ma"] == pytest.approx(1.3, rel=1e-6)
@@ -198,9 +199,10 @@ TOP = (Path(__file__).resolve().parents[1] / "spice/vco.sp").read_text()
 
 def test_split_top_gives_each_block_its_supply():
     text = vcobench.split_top(TOP)
-    assert ".subckt vco_split vdd_bias vdd_ota vdd_core vdd_converter vss vctrl iref clk_out" in text
+    assert ".subckt vco_split vdd_bias vdd_ota vdd_core vdd_converter vdd_start vss vctrl iref clk_out" in text
     assert "xcore vdd_core vss vbp vbn rep" in text
-    assert "xd2s vdd_converter vss ph3p ph3n vbn" in text
+    assert "xd2s vdd_converter vss ph3p ph3n vbn hold clk_out vco_d2s" in text
+    assert "xstart vdd_start vss ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n hold vco_start" in text
     assert " vdd " not in text.replace("vdd_", "")
 
 
@@ -222,7 +224,7 @@ def test_power_reads_every_block_it_is_given(corner):
     corner.setattr(vcobench, "simulate_by_block", with_start)
     figures = vcobench.power_bench()
     assert figures["idd_start_ua"] == pytest.approx(5, rel=1e-6)
-    assert figures["idd_blocks_ma"] == pytest.approx(1.305, rel=1e-6)
+    assert figures["idd_blocks_ma"] == pytest.approx(1.304, rel=1e-6)
 
 
 def test_split_top_refuses_a_block_off_vdd():
@@ -235,3 +237,17 @@ def test_split_top_refuses_a_block_off_vdd():
 def test_split_top_refuses_a_top_without_its_blocks():
     with pytest.raises(vcobench.SimulationFailed):
         vcobench.split_top("\n".join(line for line in TOP.splitlines() if not line.startswith("xd2s")))
+
+
+def test_quiet_reads_the_start_circuit_and_counts_its_kicks(corner):
+    def simulate_by_block(label, control, volts, nodes=()):
+        time, clock = square(tuning_curve(control, volts), 0.5, volts)
+        kick = numpy.where((time > 10e-9) & (time < 12e-9) & (label == "quiet_vdd"), volts, 0.0)
+        blocks = {block: numpy.full_like(time, 2e-9 if label == "quiet_lo" else 5e-9) for block in BLOCK_CURRENTS}
+        return time, clock, blocks, {"xvco.xstart.kick": kick}
+
+    corner.setattr(vcobench, "simulate_by_block", simulate_by_block)
+    figures = vcobench.quiet_bench()
+    assert figures["kicks_lo"] == 0 and figures["kicks_vdd"] == 1 and figures["kicks"] == 1
+    assert figures["idd_start_lo_ua"] == pytest.approx(0.002, rel=1e-6)
+    assert figures["idd_start_ua"] == pytest.approx(0.005, rel=1e-6)

@@ -27,6 +27,10 @@ rph3n ph3n vss 1meg
 rout out vss 1meg
 .ends vco_d2s
 
+.subckt vco_start vdd vss ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n hold
+rhold hold vss 1meg
+.ends vco_start
+
 .subckt sg13g2_buf_8 X A VDD VSS
 rbuffer A X 1meg
 .ends sg13g2_buf_8
