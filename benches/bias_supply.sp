@@ -33,7 +33,7 @@ vsense vbphold vbpheld 0
 * that the control stage leaves saturation at 1.08 V and the spread is printed for each control only.
 .control
 set num_threads=1
-save vsense#branch @n.xfree.xvbpdiode.nsg13_lv_pmos[ids]
+save vsense#branch @n.xfree.xvbp_diode.nsg13_lv_pmos[ids]
 let controls = vector(6) * 0.1 + 0.3
 let step = ($&vdd_hi - $&vdd_lo) / 4
 let index = 0
@@ -43,7 +43,7 @@ while index < length(controls)
   alter vcontrol dc = controls[index]
   dc vsupply $&vdd_lo $&vdd_hi $&step
   let current = i(vsense)
-  let diode = @n.xfree.xvbpdiode.nsg13_lv_pmos[ids]
+  let diode = @n.xfree.xvbp_diode.nsg13_lv_pmos[ids]
   let sunk = abs(diode[0])
   if sunk < lowest
     let lowest = sunk

@@ -12,7 +12,7 @@ let tail_vds_mv = 1000 * v(xvco.xcore.xstage1.tail)
 let tail_vdsat_mv = 1000 * @n.xvco.xcore.xstage1.xtail.nsg13_lv_nmos[vdss]
 let tail_margin_mv = tail_vds_mv - tail_vdsat_mv
 let tail_ua = 1e6 * @n.xvco.xcore.xstage1.xtail.nsg13_lv_nmos[ids]
-let control_margin_mv = 1000 * (v(xvco.xbias.difference) - v(xvco.xbias.controlsource) - @n.xvco.xbias.xcontrol.nsg13_lv_nmos[vdss])
+let control_margin_mv = 1000 * (v(xvco.xbias.difference) - v(xvco.xbias.control_source) - @n.xvco.xbias.xcontrol.nsg13_lv_nmos[vdss])
 let ota_tail_vsd_mv = 1000 * (v(vdd) - v(xvco.xota.common))
 let ota_tail_vdsat_mv = 1000 * abs(@n.xvco.xota.xtail.nsg13_lv_pmos[vdss])
 let d2s_pair_ua = 1e6 * @n.xvco.xd2s.xpairp.nsg13_lv_nmos[ids]

@@ -348,10 +348,10 @@ Supply-independent bias path
   Every current that crosses between a VDD-referenced node and a ground-referenced node now does so
   through a cascode whose gate does not move with VDD. The NMOS cascode gates are taps of a resistor
   string (8, 8 and 11 kOhm of rppd) that the reference current flows through above its mirror diode,
-  so they come from the bench reference and not from the core rail. The PMOS cascode gate ``pcas`` is
-  a narrow 2/2 um diode fed from a cascoded sink. With these gates the control NMOS and its copy have
-  cascodes on the top tap, the one-way mirror and the reference source have PMOS cascodes on ``pcas``,
-  and the reference sink and the sinks into ``vbp`` have two NMOS cascodes each. The iref pin sits
+  so they come from the bench reference and not from the core rail. The PMOS cascode gate
+  ``pmos_cascode_gate`` is a narrow 2/2 um diode fed from a cascoded sink. With these gates the control
+  NMOS and its copy have cascodes on the top tap, the one-way mirror and the reference source have PMOS
+  cascodes on ``pmos_cascode_gate``, and the reference sink and the sinks into ``vbp`` have two NMOS cascodes each. The iref pin sits
   about 0.94 V above vss at ss_cold in place of one diode drop. The PMOS-fed cascode gate of the first
   cut is gone, and ``vco_bias`` has eight more transistors and three more resistors.
 
