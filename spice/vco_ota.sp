@@ -15,18 +15,6 @@ xmirrorout vbn mirror vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4
 * COMPENSATION
 xcomp vbn vss cap_cmim w=20u l=20u $ dominant pole at vbn, beside the five tail gates
 
-* RAIL STEP FEEDFORWARD
-* A supply step couples through the capacitors into the diode, and the sink passes twice that charge out of
-* vbn within about half a nanosecond, before the replica loop can act. This cancels the rise of current that
-* the ring's tails, in triode at the crossing, take when the ring's common mode follows the step.
-xstep_source step_gate pbias vdd vdd sg13_lv_pmos w=60u l=1u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ 18 uA at ss_cold, for a fast diode
-xstep_diode step_gate step_gate vss vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u $ 2 um fingers like the sink, 0.5 um so that it matches the sink at the vbn voltage
-xstep_sink vbn step_gate vss vss sg13_lv_nmos w=24u l=0.5u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u $ twice the diode
-xstep_balance vbn pbias vdd vdd sg13_lv_pmos w=120u l=1u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u $ returns the sink's DC current; 1 um so that its drain on vbn costs little match
-xstep_fast vdd step_gate cap_cmim w=13u l=13u $ about 30 fC out of vbn for 60 mV at ss_cold
-xstep_slow vdd step_hold cap_cmim w=6.3u l=6.3u $ a quarter of the fast charge, more over-corrects the fast corners
-xstep_resistor step_hold step_gate vss rppd w=0.5u l=39u b=3 $ 80 kOhm, about 5 ns with xstep_slow, holds vbn down while the loop would pull it back
-
 * START-UP SINKS
 * After a ramp only the 3 uA floor pulls vbp down from vdd, and the OTA has no room until vbp is below about
 * 0.65 V at ss_cold. The gate is charged through the capacitor by the ramp and has no DC pull-up, so the sinks
@@ -34,9 +22,9 @@ xstep_resistor step_hold step_gate vss rppd w=0.5u l=39u b=3 $ 80 kOhm, about 5 
 xstart_capacitor vdd start_gate cap_cmim w=6u l=6u $ about four times the gate load, so a ramp leaves the gate near 0.85 of vdd
 xstart_sink_upper vbp start_gate start_sink_middle vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ a stack of short devices leaks 1.7 nA at ff_hot with the gate at 0 V, one 0.3/0.5 um device 17.5 nA
 xstart_sink_lower start_sink_middle start_gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xstart_pbias_upper pbias start_gate start_pbias_middle vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the 4 uA diode alone takes about 200 ns to bring the feedforward's 2 pF of PMOS gates down to pbias
+xstart_pbias_upper pbias start_gate start_pbias_middle vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ lets the OTA tail conduct fully while vbp comes down
 xstart_pbias_lower start_pbias_middle start_gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xstart_reset start_gate mirror vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ on the mirror, which rises once the pair conducts, because vbn at ff_hot stays near 0.14 V
+xstart_reset start_gate mirror vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ on the mirror, which rises once the pair conducts, because vbn at ff_hot and vctrl_lo is under 0.2 V
 
 * WIRE LOADS
 xwcommon common vss cparasitic c=3f
