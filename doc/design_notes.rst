@@ -351,9 +351,10 @@ Supply-independent bias path
   so they come from the bench reference and not from the core rail. The PMOS cascode gate
   ``pmos_cascode_gate`` is a narrow 2/2 um diode fed from a cascoded sink. With these gates the control
   NMOS and its copy have cascodes on the top tap, the one-way mirror and the reference source have PMOS
-  cascodes on ``pmos_cascode_gate``, and the reference sink and the sinks into ``vbp`` have two NMOS cascodes each. The iref pin sits
-  about 0.94 V above vss at ss_cold in place of one diode drop. The PMOS-fed cascode gate of the first
-  cut is gone, and ``vco_bias`` has eight more transistors and three more resistors.
+  cascodes on ``pmos_cascode_gate``, and the reference sink and the sinks into ``vbp`` have two NMOS
+  cascodes each. The iref pin sits about 0.94 V above vss at ss_cold in place of one diode drop. The
+  PMOS-fed cascode gate of the first cut is gone, and ``vco_bias`` has eight more transistors and three
+  more resistors.
 
   The reason is the output conductance of this kit's NMOS. A mirror output at 0.25 V loses 0.06% to
   0.12% of its current a millivolt of drain, for every size tried from 8/1 um to 64/4 um at ss_cold,
