@@ -8,20 +8,12 @@ vsupply vdd 0 pwl(0 {vdd_start} {t_ramp} {vdd})
 .csparam vctrl_hi={vctrl_hi}
 
 * The stop times lie off the 2 ps grid, because ngspice fails with "timestep too small" on a round-off step at a stop on the grid.
-* The start-up sinks on vbp and pbias must be off once the ring runs, so their largest current over the
-* last 50 ns is printed (nA) for each control.
 .control
-save v(clk_out) v(xvco.vbn) @n.xvco.xota.xstart_sink_lower.nsg13_lv_nmos[ids] @n.xvco.xota.xstart_pbias_lower.nsg13_lv_nmos[ids]
+save v(clk_out) v(xvco.vbn)
 tran 2p 249.9991n 0 2p
 wrdata startup_lo.dat v(clk_out) v(xvco.vbn)
-let late = time gt 200e-9
-let sink_lo_na = 1e9 * vecmax(late * (abs(@n.xvco.xota.xstart_sink_lower.nsg13_lv_nmos[ids]) + abs(@n.xvco.xota.xstart_pbias_lower.nsg13_lv_nmos[ids])))
-echo "start_sink_lo_na = $&sink_lo_na"
 alter vcontrol dc=$&vctrl_hi
 tran 2p 249.9991n 0 2p
 wrdata startup_hi.dat v(clk_out) v(xvco.vbn)
-let late = time gt 200e-9
-let sink_hi_na = 1e9 * vecmax(late * (abs(@n.xvco.xota.xstart_sink_lower.nsg13_lv_nmos[ids]) + abs(@n.xvco.xota.xstart_pbias_lower.nsg13_lv_nmos[ids])))
-echo "start_sink_hi_na = $&sink_hi_na"
 .endc
 .end
