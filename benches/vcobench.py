@@ -204,8 +204,15 @@ def find(target, runs):
 
 
 def supply_bench():
+    """The frequency over the supply range at the 1.2 GHz control, with the current by block at that control.
+
+    The current by block is read here rather than in the power bench at every corner, because this bench has
+    already searched for the same control at the same supply.
+    """
     volts = float(setting("vdd"))
-    result = find(1.2e9, Runs(volts))
+    runs = Runs(volts)
+    result = find(1.2e9, runs)
+    figures = power_figures(result, runs, volts)
     found = []
     for index, level in enumerate(numpy.linspace(float(setting("vdd_lo")), float(setting("vdd_hi")), 5)):
         time, clock, _ = simulate(f"supply{index}", result.x, level)
@@ -214,7 +221,7 @@ def supply_bench():
         except MeasureError as error:
             raise MeasureError(f"the ring stopped at {level:.3f} V of the sweep: {error}") from error
         print(f"f_{index}_ghz = {found[-1] / 1e9:.6g}")
-    return {"vctrl_v": result.x, "df_pct": 100 * (max(found) - min(found)) / 1.2e9}
+    return {**figures, "df_pct": 100 * (max(found) - min(found)) / 1.2e9}
 
 
 def duty_bench():
@@ -228,7 +235,11 @@ def duty_bench():
 def power_bench():
     volts = float(setting("vdd"))
     runs = Runs(volts)
-    result = find(1.2e9, runs)
+    return power_figures(find(1.2e9, runs), runs, volts)
+
+
+def power_figures(result, runs, volts):
+    """The whole VCO's current in the last run of a search, then each block's in a run of its own."""
     _, time, clock, current = runs.last
     # ngspice gives a source's delivered current as negative
     mean = mean_over_periods(time, current, clock, volts / 2, CYCLES)

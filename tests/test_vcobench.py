@@ -26,6 +26,7 @@ def tuning_curve(control, volts):
 def corner(monkeypatch, tmp_path):
     for name, value in {"dir": tmp_path, "vdd": 1.2, "vctrl_lo": 0.2, "vctrl_hi": 0.85, "vdd_lo": 1.08, "vdd_hi": 1.32}.items():
         monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(value))
+    monkeypatch.setattr(vcobench, "simulate_by_block", fake_blocks)
     return monkeypatch
 
 
@@ -43,6 +44,8 @@ def test_supply_spread_is_read_over_the_target(corner):
     figures = vcobench.supply_bench()
     assert figures["vctrl_v"] == pytest.approx(0.5, abs=0.003)
     assert figures["df_pct"] == pytest.approx(1.0, rel=0.05)
+    assert figures["idd_converter_ua"] == pytest.approx(320, rel=1e-6)
+    assert figures["idd_start_ua"] == pytest.approx(1, rel=1e-6)
 
 
 def test_supply_spread_is_positive_when_frequency_falls_with_supply(corner):
