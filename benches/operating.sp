@@ -18,7 +18,7 @@ let ota_tail_vdsat_mv = 1000 * abs(@n.xvco.xota.xtail.nsg13_lv_pmos[vdss])
 let d2s_pair_ua = 1e6 * @n.xvco.xd2s.xpairp.nsg13_lv_nmos[ids]
 let d2s_diode_ua = 1e6 * @n.xvco.xd2s.xpairn.nsg13_lv_nmos[ids]
 let d2s_tail_ua = 1e6 * @n.xvco.xd2s.xtail.nsg13_lv_nmos[ids]
-let d2s_tail_margin_mv = 1000 * (v(xvco.xd2s.tail) - @n.xvco.xd2s.xtail.nsg13_lv_nmos[vdss])
+let d2s_tail_margin_mv = 1000 * (v(xvco.xd2s.tail) - v(xvco.xd2s.tailsource) - @n.xvco.xd2s.xtail.nsg13_lv_nmos[vdss])
 let vbp_v = v(xvco.vbp)
 let vbn_v = v(xvco.vbn)
 let rep_error_mv = 1000 * (v(xvco.rep) - v(xvco.vbp))

@@ -413,6 +413,22 @@ Extracted core with merged fingers
   the drawn core is therefore signed off on Magic's own netlist in ``signoff/vco_core.toml``, the lower
   of the two, and the other rows on the merged one.
 
+Start circuit
+  The ring keeps its still states (design failures, "Common-mode latch of the ring"), and a block of its
+  own, ``vco_start``, takes the ring out of them. It senses a still ring, pulls stage 1's outputs apart
+  for a time set by its own timing capacitor, releases, senses again and repeats, and holds clk_out low
+  through the converter's ``hold`` input while it acts and for a guard time after. We chose it over
+  removing the cause, because the measured ways to remove the cause cost too much: a 128 um tail changed
+  nothing, a 12/0.2 um pair removed the state at ss_hot only and at about 36% of the top frequency
+  there, and a common-mode load to ground large enough for a gain of one at ss_cold would draw 145 to
+  195 uA on each of ten outputs at tt, over the 1.6 mA row (architecture, revision after the core was
+  drawn). The circuit and its figures are in "Still states, rail steps and the converter's bias" below.
+
+Converter current from ``vbn``
+  The converter's tail is a copy of a quarter of a ring tail on ``vbn``, so its current follows the
+  ring's instead of the supply, and the loop through the old tail gate is gone. A switch at the tail's
+  source cuts the amplifier while ``hold`` is high. Reasons and figures are in the same section below.
+
 Design failures
 ---------------
 
@@ -483,13 +499,14 @@ Common-mode latch of the ring
   widened to 4.5 or 6 um only removes some of the cases. The DC point that a transient starts from lands
   in the state at some corners (gmin and source stepping both end there), and the ring then never runs.
   At commit e26d9ff the DC point lands in it for the supply and tune benches at ss_cold and ss_hot with
-  ``vctrl_hi`` and for the clock bench at ss_cold, so those give no figure. A power-up does not reach
-  it: the start-up bench settles in 146.7 ns at ss_cold and 140.5 ns at ss_hot, and in 59.9 ns and
-  55.1 ns at ``vctrl_hi``. Started from a balanced ring (every ring node at 0.7 VDD by ``.ic``) with the
+  ``vctrl_hi`` and for the clock bench at ss_cold, so those give no figure. A 20 ns power-up does not
+  reach it: the start-up bench settles in 146.7 ns at ss_cold and 140.5 ns at ss_hot, and in 59.9 ns and
+  55.1 ns at ``vctrl_hi``. Slower ramps do. In the design review every 2 us ramp at ss_cold and ss_hot
+  with 0.85 V or VDD of control ended still. Started from a balanced ring (every ring node at 0.7 VDD by ``.ic``) with the
   kick, the ring runs at every corner, at 1.08 and 1.32 V and at 0.5 and 0.85 V of control (15 ns
   runs). Started balanced without the kick, it falls into the latch within 1 ns at ss_cold and ss_hot
-  with ``vctrl_hi``, so the balanced crossing is no resting state there. The latch stays open until the common-mode gain is below one at the crossing or
-  the benches start from a balanced ring.
+  with ``vctrl_hi``, so the balanced crossing is no resting state there. The latch is not removed in
+  the circuit. The start circuit takes the ring out of it (changes to the architecture).
 
 Longer tails latch from a balanced start
   With the first-cut bias, tails of 64/1 um avoid the latched DC point that 64/0.5 um lands in at ss_hot
@@ -567,7 +584,224 @@ Converter loop margin
   and the bench reads it at the DC point of the still ring. There the converter's inputs sit at the
   balanced crossing, 0.49 to 0.75 V at ss_cold, and its tail has only 1.2 to 62 mV across it, so no size
   of the tail or the diode lifts the gain above one. The loop is stable at every corner by its gain
-  margin. The row stays open in ``signoff/pending`` with these figures.
+  margin. The converter was rebuilt with its tail on ``vbn``, and ``pm_converter`` is now measured on the
+  inverter's loop ("Still states, rail steps and the converter's bias").
+
+Still states, rail steps and the converter's bias
+-------------------------------------------------
+
+Figures in this section are from ``signoff sim`` runs of single benches at one corner, on the extracted
+core with every other block from its schematic, on the circuit of the named commit.
+
+Start circuit
+~~~~~~~~~~~~~
+
+``vco_start`` has four parts:
+
+* A ratioed NOR on each stage. Two series PMOS stacks of 1/0.13 um, gates in both orders so that p and n
+  see the same load, pull the NOR output up only while both outputs of the stage sit low, which a
+  running ring does only near a crossing. The NMOS pull-downs stand on a 0.3/0.13 um diode, and a
+  0.15/1 um NMOS empties each stack's middle node so that it pumps no charge onto the output at every
+  crossing.
+* A wired OR of the four NOR outputs, a charger and a bleed on a sense node with a 1/1 um MOS
+  capacitor, and a Schmitt trigger that makes the kick.
+* The force. A 4/0.13 um PMOS pulls ph0n to VDD, and ph0p goes down through a diode-connected
+  4/0.13 um NMOS and a switch to about the ring's own low level. Idle copies on the other output keep
+  the two loads equal.
+* The hold. An inverter with a weak PMOS trips before the trigger, so ``hold`` rises before a kick and
+  falls 1.7 to 4 ns after it.
+
+The attempts before it, in order:
+
+* Series PMOS pairs onto one sense node, with ph0p forced to ground. The stacks (1.1 uA each at 0.49 V at
+  ss_cold) lost to the bleed. With a weaker bleed the ring, once released, fell into the other still
+  pattern, because ph0p came back from 0 V faster than ph0n fell. At 1.32 V the stacks' middle nodes
+  pumped more charge onto the sense node than the bleed took, so the circuit kicked a running ring.
+* A plain NOR on each stage trips at about VDD/2, which is where the still low level lies at tt (0.59 to
+  0.60 V at 1.08 V), so tt at VDD of control was not seen.
+* The diode under the pull-downs raised the trip point, but in the ring the NOR outputs then rested at a
+  diode's drop while running, which turned on the wired OR. The middle-node NMOS ended that.
+* Force switches driven straight from the trigger let the force fade over several ns, and at ss_hot the
+  ring slid back into a still state while held. Two more inverters drive them now.
+
+Figures of the block as built (commits 551639e to 5feccbf):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - release, every corner, 1.08 and 1.32 V, ``vctrl_hi`` and VDD
+     - runs after 12.7 (ss_cold), 11.8 (tt), 20.6 (ss_hot), 6.8 (ff_cold) and 10.5 ns (ff_hot) at worst;
+       clk_out at most 0.007% of VDD while the ring is still; one kick a run and none after the ring
+       runs
+   * - balanced, ten seeds, VDD of control
+     - ss_cold: none still. ss_hot: one still at the end of the 32 ns window, because that ring was
+       seen only after 10 ns and kicked for 18.6 ns, and ran from 30.7 ns
+   * - quiet, 1.32 V, running ring at ``vctrl_lo`` and VDD of control
+     - no kicks at tt, ss_cold, ff_cold and ff_hot; the block draws 4.8 to 11 uA at ``vctrl_lo`` and 41 to
+       53 uA at VDD of control
+   * - tune, ss_cold
+     - top 1.688 GHz on the merged core, against about 1.87 GHz without the block
+   * - planted fault, the pull-up's gate on kick
+     - ``release_ss_cold`` has no figure, because the ring never runs
+
+A force on ph0p alone through the clamp, with the pull-up drawn on the wrong output, still released the
+ring at ss_cold (runs after 3.2 to 6.9 ns), so that slip was not kept as the planted fault. The still
+low levels measured in the release bench are 0.48 to 0.49 V at ss_cold, 0.55 to 0.58 V at ss_hot and
+0.59 to 0.60 V at tt (1.08 V). At 1.32 V the still pattern set by ``.ic`` is left by the ring itself at
+every corner, and at tt it stays still at 1.08 V with VDD of control.
+
+Three faults of the block stand open in ``signoff/pending``. The review of the block (design review)
+measured the NOR's real trip point at 0.505 to 0.605 V, set by the middle-node NMOS, so still states
+whose low level lies above it are not seen (ss_cold at 0.5 and 0.6 V of control, tt at VDD). The stacks
+draw a running current that grows with frequency, since the middle-node NMOS takes the charge that each
+stack moves every period. The force devices and the NOR gates cost about 17% of the top at ss_cold
+(1.870 to 1.567 GHz on Magic's finger-by-finger netlist, 2.044 to 1.687 GHz on the merged one).
+
+Converter
+~~~~~~~~~
+
+The amplifier's tail is eight fingers of 2/0.5 um on ``vbn``, a quarter of a ring tail, so its current
+is set in its own branch by the replica loop and follows the ring's. The old tail, gated by the mirror
+node through a filter, formed a loop with a gain of about gm,tail/(2 gm,diode), below one at every
+corner, so it set nothing, and its current followed VDD less the diode's Vsg (149 to 945 uA over the
+corners). What stays self-biased is the mirror's diode, which sets the load's gate from the amplifier's
+own current, and the first inverter, held at its own trip point by its feedback resistor. That inverter
+loop is the only one with gain (23 to 26 dB at DC), so the converter bench measures ``pm_converter`` on
+it, opened at both inverter gates with a voltage and a current injection, at the balanced ring: the
+eight ring nodes are joined by 0 V sources, so no still state can take the DC point. The diode's own
+loop is one node with one pole and has no crossover. The tail's gate adds load to ``vbn``, inside the
+replica loop, which the stb bench holds.
+
+Sizes: the pair is 4/0.3 um, the length with the least Vgs at the crossing (0.13 um is worse, 0.4 um
+gives no more), which keeps the tail in saturation at ss_hot. Six tail fingers gave more headroom but
+54.1% duty at ss_cold. The mirror stays at 4/0.13 um, since 8 and 2 um moved the duty spread the wrong
+way or not at all. The output PMOS at 3.7 um centres the duty between ss_cold and ff_hot.
+
+The first hold cut the amplifier with a PMOS at its top. While held, the tail on ``vbn`` took ``amp`` to
+0 V, and on release the coupling capacitor pushed the inverter's gate to 1.57 V at ss_cold (1.75 V at
+ff_hot), clk_out stayed high for about 6 ns and a runt pulse of 93 to 117 ps followed (review case C2).
+The switch now sits at the tail's source, so ``amp`` floats up beside the gate and the capacitor keeps
+its running charge. The reviewer's run of that fix at ss_cold gave every period within 47 to 53% from
+2 ns after release, with the gate at 1.109 V at most.
+
+Figures of commit 90a35dd, and of f051099 where named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Converter current at 1.2 GHz (uA)
+     - ``pm_converter`` (deg)
+     - Tail margin (mV)
+     - Duty at 1.6 GHz (%)
+   * - tt
+     - 97.5
+     - 77.9
+     - 152
+     - 49.56
+   * - ss_cold
+     - 80.7
+     - 84.5 (84.4 at f051099)
+     - 60 (66.0 at f051099)
+     - 51.93 (52.01 at f051099)
+   * - ss_hot
+     - 84.0
+     - 77.2 (77.1 at f051099)
+     - 36 (45.4 at f051099)
+     - 50.66
+   * - ff_cold
+     - 143.3
+     - 80.4
+     - 313
+     - 48.46
+   * - ff_hot
+     - 210.9
+     - 80.3
+     - 347
+     - 48.10
+
+With the ring still and ``hold`` high, clk_out stays below 0.02 mV and the converter and the buffer draw
+at most 185 and 150 nA (ff_hot). A 2 uA step into the inverter's gate node while the ring runs moves
+its mean by 12.7 to 45.7 mV, with at most 1.7% overshoot, and it settles in 1.4 to 3.5 ns. The wider
+pair loads ph3 more and costs about 3.3% of the top at ss_cold (1.809 GHz on Magic's finger-by-finger
+netlist, ``signoff/vco_core.toml`` tune at commit f3f12ff, against 1.870 GHz before). The duty spread
+between ss_cold and ff_hot, 3.8%, comes from the inverters: at ff_hot the 1.6 GHz control is low, the
+gate swing is only 0.21 V and the output inverter's trip acts on soft edges. Our own target of 48.5 to
+51.5% is missed at ss_cold by 0.43% and at ff_hot by 0.40%.
+
+Start-up margin
+~~~~~~~~~~~~~~~
+
+Our own target is 150 ns at every corner, for margin on the 200 ns row. A start-up sink on ``vbp`` and
+``pbias``, released by the OTA's mirror node, was built in ``vco_ota`` and taken out again. Start-up went
+from 182.5 to 119.9 ns at ss_cold and to 111.4 ns at ff_hot, but from 115.1 to 168.9 ns at tt and to
+175.7 ns at ss_hot (commit 998256e). At tt the sinks pulled ``vbp`` to 0.42 V against a final 0.76 V,
+the OTA's rep-side input turned off and its mirror node, which releases the sinks, fell to about 0 V,
+so the sinks held themselves on until ``vbn`` had overshot to 0.49 V (final 0.25 V). A reset on ``vbn``
+instead was tried first and left 51 nA in the sinks at ff_hot, where ``vbn`` is 0.14 V at the bottom of
+the range. The defined cut-off of the one-way mirror was not built, because a bleed on its output moves
+the control law that the model fits. The 150 ns target stays open in ``signoff/pending``.
+
+Rail step
+~~~~~~~~~
+
+The ``rail_step`` bench steps the IP's supply by 60 mV in 100 ps at mid control, towards the middle of
+the supply range, and reads the ring's frequency in windows of two periods at stage 4's differential
+crossings for 50 ns. On the built circuit it reads 8.53% at ss_cold and 6.28% at tt (commit 998256e,
+the same circuit as now in the ring and its bias). The replica loop does not see the error: ``rep -
+vbp`` stays within about 5 mV while the ring runs 8.5% fast, since the replica's tail is in saturation
+and the ring's is in triode at the crossing, so a faster loop has nothing to act on. Ideal probes in
+the bench showed that -21 to -30 fC must land on ``vbn`` within about 0.5 ns, followed by a few uA for
+about 5 ns, which gave 0.81%. Every passive coupling from VDD into ``vbn`` has the wrong sign. Three
+attempts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ss_cold
+     - tt
+     - Outcome
+   * - A capacitor from VDD into an NMOS diode whose mirror sinks from ``vbn``, with a 36 uA return
+     - 2.38%
+     - 3.85%
+     - too slow, not run at the other corners
+   * - A second OTA input pair on a copy of ``vbp`` delayed by 7 kOhm and 100 fF
+     - 10.58%
+     - 7.60%
+     - worse, because the delay network draws its charge from ``vbp`` and drags it behind the step
+   * - The first with 54 uA and resized capacitors (commits bfc661b, 120ffa8)
+     - 0.84%
+     - 2.69%
+     - ff_cold 2.89% and ff_hot 2.66%, but the replica row fails at every corner under mismatch (up to
+       76 mV at ff_hot), because the sink on ``vbn`` and its fixed return part by up to 5.3 uA where
+       ``vbn`` is 0.14 V; removed in 998256e
+
+The row stands in ``signoff/pending`` with the built circuit's figure. What is left is a coupling into
+``vbn`` with no DC path, or a ring tail that keeps its output resistance at the crossing, which changes
+the drawn core.
+
+Headroom at the crossing and in the OTA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These two figures have no row and are recorded here. At the balanced crossing with the control at
+``vctrl_hi``, stage 1's tail sits 8.3 mV inside triode at tt (Vds 150.0 mV against a Vdsat of 158.4 mV,
+281 uA against the replica's 320 uA) and 159 mV in saturation at ff_hot (operating bench with
+``--schematic``, commit 2402d0d). At the slow
+corners the balanced crossing is no resting state, so there is no figure there. The cost is inside the
+supply figure, which meets the stretch row at every corner. The replica error at ff_hot is 17.4 to
+23.5 mV over 30 samples (replica bench, commit 998256e), against the 30 mV row, from the OTA tail's Vsd
+of 93 mV against a Vdsat of 163 mV at ``vctrl_lo``, where the 3 uA floor leaves ``vbp`` at 1.01 V.
+
+Slow supply ramps
+~~~~~~~~~~~~~~~~~
+
+A 2 us ramp of every supply costs more than ten CPU-minutes a control once the ring runs during the
+ramp, because the truncation error then sets steps of a few ps whatever the maximum step. The
+``slow_ramp`` bench therefore runs only in ``make slow-ramps``, which writes ``doc/slow_ramps.txt``.
+SLOW_RAMP_RECORD
 
 Crossings
 ---------
@@ -818,7 +1052,7 @@ Self-bias loop gain near unity
   likely cause is a tail near triode (62 mV under its Vdsat at tt in the first cut's operating bench),
   whose transconductance is then small against the diode's. A loop whose gain
   never reaches 0 dB is stable, but it has no crossover and so no phase margin, and the bench prints its
-  peak gain in place of one. The row ``pm_converter`` stays open.
+  peak gain in place of one. That loop is gone with the tail on ``vbn``.
 
   With the filtered 48 um tail the peak gain fell to 0.0045 to 0.37 (converter bench, commit 1de4abe),
   and the bench now prints the gain margin and the least abs(1 + T) of such a loop (at least 53.2 dB and
