@@ -2,9 +2,9 @@ Design review
 =============
 
 The cases of the first two sets came from the architecture and the specification, before any design
-work, and from hand analysis of the circuits they describe. Each case below is a failing
-case that was shown by a concrete step through the design, with the fix now in the circuit and the run or
-test that covers it. No limit was eased. Figures are from the schematic (``signoff sim`` runs of this
+work, and from analysis of the circuits they describe. Each case below is a failing
+case that was shown by a concrete step through the design, with its fix or a plain statement that it is
+not fixed, and the run or test that covers it. No limit was eased. Figures are from the schematic (``signoff sim`` runs of this
 project, named in the last column) unless a row says otherwise.
 
 First review
@@ -221,4 +221,205 @@ that covers each case now.
      - While the ring is still, clk_out rests at 0.69 V (ss_cold) to 1.04 V (ff_hot), which the buffer reads as high, drawing up to 7.7 uA.
      - minor
      - Not fixed. A keeper large enough to set an idle level would move the running duty by a similar share. The idle level is stated in the port table.
+     - None.
+
+Review after the core was drawn
+-------------------------------
+
+The cases 17 to 27 and R5 to R9 came from the netlists, layout and model of the drawn core and from short
+runs of one deck at one corner. The cases of this set that the still states, the rail step, the start-up
+and the converter raise are listed here. Cases 21 to 25, R5 and R7 concern the extraction, the layout for
+matching, the model and the jitter estimate, and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 17
+     - The four-stage ring has still states at ss_cold and ss_hot (stages alternating between about 1.06 and 0.5 V), and every 2 us ramp at those corners with 0.85 V or VDD of control ended still.
+     - serious
+     - The start circuit ``vco_start`` senses a still ring, forces stage 1 apart for a fixed time, repeats while the ring is still, and holds clk_out low. The cause is not removed in the circuit.
+     - Release rows at every corner, balanced-release rows at ss_cold and ss_hot and the quiet rows in CI; ``make slow-ramps`` for the 2 us ramps, recorded in ``doc/slow_ramps.txt``. The balanced row at ss_hot fails (one of ten still at 32 ns) and stands in ``signoff/pending``.
+   * - 18
+     - A 60 mV rail step moves the ring's frequency by 9.0% (ss_cold) and 6.4% (tt) within 2 ns.
+     - serious
+     - Not fixed. Three attempts on ``vbn`` are recorded in the design notes (rail step); the one that reached 0.84% at ss_cold broke the replica row and was removed.
+     - ``rail_step`` row at every corner in CI, open in ``signoff/pending`` with 8.53% at ss_cold.
+   * - 19
+     - Start-up at ss_cold takes 182.5 of its 200 ns.
+     - serious
+     - Not fixed. A start-up sink on ``vbp`` and ``pbias`` brought ss_cold to 119.9 ns but tt to 168.9 ns and held itself on at tt, so it was removed. The cut-off of the one-way mirror was not built.
+     - Startup row at every corner in CI; the 150 ns target stands in ``signoff/pending``.
+   * - 20
+     - The converter's tail is in triode at every corner, its current runs from 149 to 945 uA, and with the ring still clk_out rests between the rails.
+     - serious
+     - Tail on ``vbn`` (a quarter of a ring tail), pair 4/0.3 um, a ``hold`` input driven by the start circuit that cuts the tail at its source and parks clk_out low. The loop is measured at the balanced ring.
+     - Converter rows (``pm_converter``, ``converter_tail``, idle rows) and the supply bench's current rows at every corner in CI; duty row and ``make duty-mismatch``.
+   * - 26
+     - ``./setup.sh && make`` fails on a fresh clone, because the tuning target needs the extracted core.
+     - serious
+     - ``make tuning`` depends on ``pex``.
+     - The CI run on a clean clone with an empty HOME named in the README.
+   * - 27
+     - The ring's wire loads were missing from every schematic run.
+     - minor
+     - Wire loads in ``spice/vco_core_wires.sp``, which the schematic includes and LVS does not read.
+     - ``--schematic`` runs of the operating bench (design notes, headroom).
+   * - R6
+     - A start circuit that pulls one node alone, or waits for the ring to run before it releases, leaves the ring still.
+     - serious
+     - Both outputs of stage 1 are forced apart for a time set by the block's own timing, then released.
+     - Release rows in CI. A force on ph0p alone through the clamp was run as a candidate planted fault and still released the ring at ss_cold, so this form of the case did not reproduce here.
+   * - R8
+     - 2 us ramps at a 2 ps step and a wide block fit would add about 7 CPU-hours to CI.
+     - serious
+     - 2 us ramps run only in ``make slow-ramps``, since one run costs more than ten CPU-minutes once the ring runs during the ramp, whatever the maximum step. The block fit of the model is not built yet.
+     - CPU table in the README. The slow-ramp rows at ss_cold and ss_hot are not in CI and stand in ``signoff/pending``.
+   * - R9
+     - A common-mode load to ground large enough for a gain of one draws 145 to 195 uA on each of ten outputs.
+     - minor
+     - No such load was built; the start circuit was chosen instead.
+     - None. No covering run, because the element was not built.
+
+Review of the start circuit, the converter on vbn and the start-up sinks
+--------------------------------------------------------------------------
+
+Each of the three changes was given to one fresh reviewer with the specification, the architecture, the
+netlists and the designer's notes, before it was merged. The reviewers' figures are from their own runs
+of single benches or plain decks, with the core extracted. The cases keep the reviewers' numbering with a
+letter for the block: C for the converter, S for the start circuit, B for the bias and OTA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - With ``hold`` tied to vss in the top, the converter draws 79 to 117 uA and clk_out rests at 57 to 58% of VDD while the ring is still; the idle rows passed only because the bench drove ``hold``.
+     - serious
+     - The start circuit drives ``hold`` in the top, and both were merged together.
+     - Release row ``release_clock`` (clk_out while the ring is still, set by the top's own ``hold``) at every corner.
+   * - C2
+     - Releasing ``hold`` while the ring runs gave clk_out a 6 ns high pulse and a 93 to 117 ps runt, because the header let ``amp`` fall to 0 V while held.
+     - serious
+     - The switch moved to the tail's source (commit f051099).
+     - None in CI. The reviewer's run of the fix at ss_cold, and the converter bench at ss_cold and ss_hot at f051099 (design notes). No bench reads clk_out's first periods after ``hold`` falls.
+   * - C3
+     - The same release drove the inverter's gate to 1.75 V at ff_hot.
+     - minor
+     - The fix of C2 (gate at 1.109 V at most at ss_cold).
+     - As C2.
+   * - C4
+     - The converter's own tail row failed at ss_hot with the 4/0.2 um pair (21.6 mV against 25 mV).
+     - serious
+     - Pair 4/0.3 um (36.4 mV, and 45.4 mV with the switch at the tail's source).
+     - ``converter_tail`` row at every corner in CI.
+   * - C5
+     - The duty margin at ss_cold was 0.52% with the first sizes.
+     - minor
+     - Output PMOS 3.7 um (51.93% at ss_cold, 48.10% at ff_hot).
+     - Duty row at every corner in CI; ``make duty-mismatch`` (``doc/duty_mismatch.txt``).
+   * - S1
+     - The NOR's real trip point (0.505 to 0.605 V, set by the middle-node NMOS) lies below some still low levels (ss_cold at 0.5 and 0.6 V of control, tt at VDD), so those still states are not seen and clk_out rests at 58 to 61% of VDD.
+     - serious
+     - Not fixed.
+     - None in CI. Open in ``signoff/pending`` as ``start_blind_states``.
+   * - S2
+     - The release bench starts the low stages at 0.5 V, below every trip point, so it cannot see S1.
+     - serious
+     - Not fixed.
+     - As S1.
+   * - S3
+     - The start circuit's load takes the top at ss_cold from 1.870 to 1.567 GHz on Magic's finger-by-finger netlist, below the 1.6 GHz row (2.044 to 1.687 GHz on the merged netlist that CI uses).
+     - serious
+     - Not fixed.
+     - ``f_high`` row on the merged core in CI; the finger-by-finger figure is the reviewer's run only. Open in ``signoff/pending`` as ``start_loading``.
+   * - S4
+     - The start circuit draws 20 to 53 uA while the ring runs.
+     - minor
+     - Not fixed.
+     - ``start_current`` row at ff_cold and ff_hot in CI, open in ``signoff/pending``.
+   * - S5
+     - ``hold`` can rise while the ring runs without a kick, and no row reads it.
+     - minor
+     - Not fixed.
+     - None.
+   * - S6
+     - The kick's length is set by the NOR outputs' leak (7 to 18.5 ns), not by the timing capacitor.
+     - minor
+     - Not fixed.
+     - Release rows at every corner (worst 20.6 ns at ss_hot against 30 ns).
+   * - S7
+     - The release bench covers one of the two still patterns and never needs a second kick.
+     - minor
+     - Not fixed. The reviewer's runs of the other pattern released with one kick at ss_cold, ss_hot and tt.
+     - None in CI.
+   * - S8
+     - The quiet bench runs at 1.32 V, while the narrowest NOR margin is at 1.08 V with VDD of control at ss_hot.
+     - minor
+     - Not fixed. The reviewer's 30 running runs over the corners, supplies and controls gave no kick.
+     - Quiet rows at ff_cold and ff_hot in CI.
+   * - B1
+     - The supply-step feedforward into ``vbn`` failed the replica row at every corner under mismatch (up to 76 mV at ff_hot).
+     - serious
+     - The feedforward was removed (commit 998256e).
+     - Replica row at every corner with 30 samples in CI.
+   * - B2
+     - The same feedforward stopped the ring at ff_hot at 0.2 V of control for some mismatch seeds.
+     - serious
+     - As B1.
+     - As B1; ``f_low`` runs with nominal devices only.
+   * - B3
+     - The feedforward's sink and return did not match over the range of ``vbn`` (0.14 to 0.48 V).
+     - serious
+     - As B1.
+     - As B1.
+   * - B4
+     - The feedforward raised the bottom at ff_hot from 0.595 to 0.717 GHz.
+     - minor
+     - As B1.
+     - ``f_low`` row in CI.
+   * - B5
+     - The feedforward raised the supply shift at ff_hot from 0.25 to 1.18%.
+     - minor
+     - As B1.
+     - Supply rows in CI.
+   * - B6
+     - The rail-step bench steps one way at each corner, and at tt a step down reads 6.05% against 6.27% up on the built circuit.
+     - minor
+     - Not changed. The row is open either way.
+     - ``rail_step`` row in CI.
+   * - B7
+     - The rail-step row was missed and not listed as open.
+     - minor
+     - Listed in ``signoff/pending``.
+     - The CI run.
+   * - B8
+     - The notes understated the feedforward's failure.
+     - minor
+     - The design notes give the reviewer's figures.
+     - None.
+   * - B9
+     - With the start-up sinks, start-up at ss_hot was 175.7 ns against our own 150 ns target.
+     - serious
+     - The sinks were removed (commit c0b7db6). The target stays open.
+     - Startup row in CI; ``startup_margin`` in ``signoff/pending``.
+   * - B10
+     - The start-up bench's final period still drifts by 0.4% over the last 50 ns at ss_hot at the bottom of the range, so the settle time depends on where the record ends.
+     - minor
+     - Not fixed.
+     - None.
+   * - B11
+     - The design notes did not describe the start-up sinks.
+     - minor
+     - Described, with the reason for their removal.
      - None.
