@@ -12,12 +12,17 @@ common mode.
               │                  │ vbn       │               │
               │                  ▼           ▼               ▼
               │         vco_core: replica cell + 4 delay cells ── ph3p/ph3n ─► vco_d2s ─► clk_out ─► sg13g2_buf_8
+              │                      ph0..ph3 ▲ │                              ▲ hold
+              │                               │ ▼                              │
+              │                             vco_start ─────────────────────────┘
 ```
-
 `vco_bias` turns the control voltage into a current and sets the load bias `vbp` through a PMOS diode.
 `vco_ota` sets the tail bias `vbn` so that the replica cell's low level equals `vbp`. `vco_d2s` turns
-stage 4 into a CMOS clock: a self-biased amplifier, AC-coupled into an inverter held at its own trip point,
-and an output inverter.
+stage 4 into a CMOS clock: an NMOS-input amplifier with a mirror load and a tail on `vbn`, so that its
+current follows the ring's, AC-coupled into an inverter held at its own trip point, and an output inverter.
+The four-stage ring has still states at the slow corners, in which the stages alternate between a high
+and a low common mode. `vco_start` senses a still ring, pulls stage 1's outputs apart for a fixed time and
+repeats while the ring is still, and holds clk_out low through the converter's `hold` input meanwhile.
 
 ## Ports
 
@@ -27,7 +32,7 @@ and an output inverter.
 | vss | ground | 0 V | substrate tie |
 | vctrl | analog in | 0.20 to 0.85 V | one control range at every corner |
 | iref | current in | 20 uA into the pin | flows through a resistor string into an NMOS diode, so the pin sits up to about 0.94 V (ss_cold), and the source must hold its current with about 0.14 V across it at 1.08 V |
-| clk_out | out | CMOS | drives one sg13g2_buf_8 input; rests between the rails (0.6 to 1.0 V) while the ring is still |
+| clk_out | out | CMOS | drives one sg13g2_buf_8 input; held low while the start circuit acts on a still ring (design review, cases S1 and S2, for still states that it does not see) |
 
 ## Results
 
@@ -107,6 +112,7 @@ Other targets:
 | `make crossings CROSSING_BENCH=tune CROSSING_CORNER=ff_hot_rwcs` | one bench at a corner crossing of `benches/crossings.toml`, outside CI |
 | `make crossings-all CROSSING_JOBS=2` | each block's shortest bench at every crossing, outside CI, recorded in the design notes |
 | `make duty-mismatch MISMATCH_JOBS=3` | 30 mismatch samples of the duty bench at ss_cold and at ff_hot (`benches/mismatch.toml`), outside CI, recorded in `doc/duty_mismatch.txt` |
+| `make slow-ramps SLOW_RAMP_JOBS=2` | start-up after 2 us ramps of every supply at every corner (`SLOW_RAMP_CORNERS`), outside CI, recorded in `doc/slow_ramps.txt` |
 | `make model-test` | the self-checking Icarus testbench of the model, with its 20 us supply-ramp record (part of `make check`) |
 | `make model-params` | runs the model bench at tt and copies its fitted parameters into `model/vco_params_tt.svh`, which the testbench uses |
 | `make plots` | the datasheet's plots in `doc/plots/` from a finished `make signoff` (`PLOT_RUN`, by default `build/signoff/vco`) and `doc/duty_mismatch.txt`; it never starts a run |
@@ -118,7 +124,7 @@ One bench at one corner, while designing, after `make pex`: `signoff sim signoff
 
 | Path | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit a file: `vco_delay`, `vco_core`, `vco_bias`, `vco_ota`, `vco_d2s`, and the top `vco` |
+| `spice/` | one hand-written subcircuit a file: `vco_delay`, `vco_core`, `vco_bias`, `vco_ota`, `vco_d2s`, `vco_start`, the wire loads `vco_core_wires` and `vco_wires`, and the top `vco` |
 | `model/` | `vco.sv`, the real-number model; `vco_measure.sv`, the bench that the model bench runs in Icarus; `vco_tb.sv`, the self-checking testbench; `vco_params_tt.svh`, the typical parameters, written by `make model-params` |
 | `benches/` | ngspice decks, the command benches (`vcobench.py`), and the measurement code they use |
 | `layout/` | `vco_core.tcl`, the Magic script that draws the core, `rules.py`, the own rule check, and `merge_fingers.py`, which merges the extracted fingers |
@@ -144,13 +150,18 @@ clk_out.
 |---|---|---|---|
 | clock | deck | `vctrl_mid`, 30 ns | `swing_pct`, least peak-to-peak over 20 cycles, % of vdd |
 | tune | deck | `vctrl_lo` and `vctrl_hi`, 30 ns each | `f_lo_ghz`, `f_hi_ghz` at the buffer's output over the last 5 cycles, and `swing_lo_pct`, `swing_hi_pct` of clk_out |
-| supply | command | control searched for 1.2 GHz, then vdd from `vdd_lo` to `vdd_hi` in five steps | `df_pct`, the spread over 1.2 GHz |
+| supply | command | control searched for 1.2 GHz, one run with each block on its own supply meter, then vdd from `vdd_lo` to `vdd_hi` in five steps | `df_pct`, the spread over 1.2 GHz; the power bench's figures at every corner, read here because the search is the same |
 | duty | command | control searched for 1.6 GHz, 1 ps step | `duty_pct` at vdd/2 over 20 cycles |
-| power | command | control searched for 1.2 GHz, then one run with each block of the top on its own supply meter | `idd_ma`, mean vdd current over 10 whole periods, and `idd_NAME_ua` of every instance of the top on vdd, so that a new block is listed without a change to the bench |
+| power | command | at tt for the `idd` row; control searched for 1.2 GHz, then one run with each block of the top on its own supply meter | `idd_ma`, mean vdd current over 10 whole periods, and `idd_NAME_ua` of every instance of the top on vdd, so that a new block is listed without a change to the bench |
 | replica | deck | DC sweep of vctrl, 30 mismatch samples | `error_mv`, the largest abs(rep - vbp) |
 | stb | deck | loop broken at the OTA input, T from a voltage and a current injection, three controls | `pm_deg`, the least phase margin |
 | converter | command | the top with the converter opened at its first inverter's gates and `hold` low, the ring nodes joined so that the DC point is the balanced crossing, three controls; the same ring with `hold` asserted, 6 ns; the running ring at `vctrl_mid` with a 2 uA step into the inverter's gate node at 9 ns | `pm_deg`, the least margin of the inverter's self-bias loop (or its peak gain and gain margin where it never reaches 0 dB), least abs(1 + T); the tail's current, Vds and margin over its Vdsat at each control and the least, `tail_margin_mv`; `idle_converter_na`, `idle_buffer_na` and `idle_clk_out_mv`; the step's shift, overshoot and settling time of the gate's mean over each period |
 | startup | deck | vdd ramps from 0 in 20 ns, both ends of the control range, 250 ns | `t_start_ns`, until ten periods lie within 2% of the final one |
+| rail_step | deck | running ring at `vctrl_mid`, the IP's supply steps 60 mV in 100 ps at 12 ns towards the middle of its range, 64 ns | `peak_pct`, the largest deviation of the ring's frequency in windows of two periods at stage 4's differential crossings, and the total edge displacement in ps |
+| release | deck | the ring set still by `.ic` (ph0 and ph2 high, ph1 and ph3 low), at 1.08 and 1.32 V, `vctrl_hi` and VDD of control, 40 ns each | `t_run_ns`, the worst time until the ring runs steadily; `clk_still_pct`, clk_out's highest level while still; `kicks_running`, kicks after the ring runs |
+| balanced | deck | ten releases from a balanced ring with seeded offsets of a few mV, VDD of control, 32 ns each | `still_runs`, the number still at the end |
+| quiet | command | running ring at 1.32 V at `vctrl_lo` and at VDD of control | `kicks`, the start circuit's kicks; `idd_start_ua`, its own current |
+| slow_ramp | deck | every supply ramps from 0 in 2 us, `vctrl_mid`, `vctrl_hi` and VDD of control; in `make slow-ramps` only | `t_start_ns` from the end of the ramp |
 | operating | deck | DC point at `vctrl_hi`, no row, run with `--schematic` since it reads devices by name | crossing headroom, converter branch currents, `stage_step_mv` (large when the DC point rests in the common-mode latch) |
 | bias_supply | deck | `vco_bias` alone with `vbp` held at its 1.08 V swing below VDD, vdd from 1.08 to 1.32 V, no row | `bias_shift_pct`, the largest spread of the current sunk from `vbp` over 0.3 to 0.6 V of control |
 | tuning | command | 14 controls, no row | the tuning table of `make` |
