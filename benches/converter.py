@@ -27,6 +27,12 @@ STEP_STOP = "16.9991n"
 STEP_WINDOWS = 3
 SETTLED = 0.1
 
+# HOLD RELEASE
+# hold falls while the ring runs at the top of the control range. Duty bounds are the duty row's.
+RELEASE_AT = 6e-9
+RELEASE_STOP = "15.9991n"
+DUTY_BOUNDS = (47.0, 53.0)
+
 # Figures that the loop deck echoes at each control, as name_control_unit
 OPERATING = (("tail", "ua"), ("tail_vds", "mv"), ("tail_vdsat", "mv"), ("tail_margin", "mv"), ("crossing", "v"))
 
@@ -251,6 +257,62 @@ def step_response(time, value, clock, level, at):
     return shift, max(overshoot, 0.0), settled - at
 
 
+# HOLD RELEASE
+
+def pulses(time, clock, level):
+    """(start, stop, high share in percent) of each whole period of clock, between its rising crossings."""
+    rises = crossings(time, clock, level, "rise")
+    falls = crossings(time, clock, level, "fall")
+    found = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if len(inside) != 1:
+            raise MeasureError(f"the period from {1e9 * start:.4g} ns holds {len(inside)} falling crossings")
+        found.append((start, stop, 100 * (inside[0] - start) / (stop - start)))
+    return found
+
+
+def release_figures(time, clock, level, at):
+    """Time from at until the first period from which every period's duty lies within DUTY_BOUNDS, and the
+    least share of a period spent high or low in any period after at."""
+    after = [period for period in pulses(time, clock, level) if period[0] >= at]
+    if len(after) < 4:
+        raise MeasureError(f"{len(after)} whole periods of clk_out after hold falls, need 4")
+    low, high = DUTY_BOUNDS
+    outside = [index for index, (_, _, share) in enumerate(after) if not low <= share <= high]
+    if outside and outside[-1] >= len(after) - 2:
+        raise MeasureError("the duty was still outside its bounds at the end of the run")
+    settled = after[outside[-1] + 1][0] if outside else after[0][0]
+    least = min(min(share, 100 - share) for _, _, share in after)
+    return settled - at, least
+
+
+def hold_release_bench(folder, top, netlist):
+    """clk_out's periods after hold falls with the ring running at vctrl_hi, the converter held before."""
+    volts = float(setting("vdd"))
+    position = ports_of(netlist, "vco_d2s").index("hold")
+    lines = []
+    for line in joined(top):
+        words = line.split("$")[0].split()
+        if words and words[0].lower().startswith("x") and words[-1] == "vco_d2s":
+            words[1 + position] = "hold_bench"
+            line = " ".join(words)
+        lines.append(line)
+    (folder / "release").mkdir(exist_ok=True)
+    (folder / "release" / "vco_held.sp").write_text("\n".join(lines) + "\n")
+    deck = [
+        ".include vco_held.sp",
+        f".include {ROOT}/benches/fixture.sp",
+        ".global hold_bench",
+        f"vsupply vdd 0 {volts}",
+        f"vhold hold_bench 0 pwl(0 {volts} {RELEASE_AT:.4g} {volts} {RELEASE_AT + 50e-12:.4g} 0)",
+    ]
+    time, values = transient("release", deck, {"clk_out": "v(clk_out)"}, volts, setting("vctrl_hi"), step="4p",
+                             stop=RELEASE_STOP)
+    settle, least = release_figures(time, values["clk_out"], volts / 2, RELEASE_AT)
+    return {"release_settle_ns": 1e9 * settle, "release_least_pulse_pct": least}
+
+
 # BENCH
 
 def ports_of(netlist, name):
@@ -331,6 +393,7 @@ def converter_bench():
     found = loop_bench(folder, top, netlist)
     found.update(idle_bench(folder, top, netlist))
     found.update(step_bench())
+    found.update(hold_release_bench(folder, top, netlist))
     return found
 
 

@@ -312,12 +312,12 @@ letter for the block: C for the converter, S for the start circuit, B for the bi
      - Releasing ``hold`` while the ring runs gave clk_out a 6 ns high pulse and a 93 to 117 ps runt, because the header let ``amp`` fall to 0 V while held.
      - serious
      - The switch moved to the tail's source (commit f051099).
-     - None in CI. The reviewer's run of the fix at ss_cold, and the converter bench at ss_cold and ss_hot at f051099 (design notes). No bench reads clk_out's first periods after ``hold`` falls.
+     - Rows ``hold_release_time`` and ``hold_release_pulse`` of the converter bench at every corner in CI (ss_cold: steady duty 1.30 ns after ``hold`` falls, shortest pulse 39.4% of a period).
    * - C3
      - The same release drove the inverter's gate to 1.75 V at ff_hot.
      - minor
-     - The fix of C2 (gate at 1.109 V at most at ss_cold).
-     - As C2.
+     - The fix of C2 (gate at 1.109 V at most at ss_cold, in the reviewer's run).
+     - None in CI. No bench reads the gate's peak.
    * - C4
      - The converter's own tail row failed at ss_hot with the 4/0.2 um pair (21.6 mV against 25 mV).
      - serious

@@ -271,3 +271,43 @@ def test_step_that_moves_nothing_or_too_short_a_record_fails():
     time, gate, clock = running(0.04, settle=1e-9)
     with pytest.raises(MeasureError):
         converter.step_response(time, gate, numpy.zeros_like(clock), 0.6, STEP)
+
+
+# HOLD RELEASE
+
+def clock_with_shares(shares, period=1e-9, start=6.2e-9, step=1e-12, volts=1.2):
+    """A clock low until start, then one period for each high share (percent) in turn."""
+    time = numpy.arange(0, start + period * len(shares) + 0.5e-9, step)
+    clock = numpy.zeros_like(time)
+    for index, share in enumerate(shares):
+        begin = start + index * period
+        clock[(time >= begin) & (time < begin + share / 100 * period)] = volts
+    return time, clock
+
+
+def test_release_reads_the_time_to_steady_duty_and_the_shortest_pulse():
+    time, clock = clock_with_shares([70, 10, 55, 50, 50, 50, 50])
+    settle, least = converter.release_figures(time, clock, 0.6, 6e-9)
+    assert settle == pytest.approx(3.2e-9, abs=2e-12)
+    assert least == pytest.approx(10, abs=0.2)
+
+
+def test_release_reads_a_short_low_pulse_as_well_as_a_short_high_one():
+    time, clock = clock_with_shares([50, 92, 50, 50, 50, 50])
+    settle, least = converter.release_figures(time, clock, 0.6, 6e-9)
+    assert settle == pytest.approx(2.2e-9, abs=2e-12)
+    assert least == pytest.approx(8, abs=0.2)
+
+
+def test_release_settled_from_the_first_period_reads_its_start():
+    time, clock = clock_with_shares([50, 50, 50, 50, 50])
+    settle, least = converter.release_figures(time, clock, 0.6, 6e-9)
+    assert settle == pytest.approx(0.2e-9, abs=2e-12)
+    assert least == pytest.approx(50, abs=0.2)
+
+
+def test_release_still_off_duty_at_the_end_or_too_short_fails():
+    with pytest.raises(MeasureError):
+        converter.release_figures(*clock_with_shares([50, 50, 50, 50, 60, 60]), 0.6, 6e-9)
+    with pytest.raises(MeasureError):
+        converter.release_figures(*clock_with_shares([50, 50]), 0.6, 6e-9)

@@ -155,7 +155,7 @@ clk_out.
 | power | command | at tt for the `idd` row; control searched for 1.2 GHz, then one run with each block of the top on its own supply meter | `idd_ma`, mean vdd current over 10 whole periods, and `idd_NAME_ua` of every instance of the top on vdd, so that a new block is listed without a change to the bench |
 | replica | deck | DC sweep of vctrl, 30 mismatch samples | `error_mv`, the largest abs(rep - vbp) |
 | stb | deck | loop broken at the OTA input, T from a voltage and a current injection, three controls | `pm_deg`, the least phase margin |
-| converter | command | the top with the converter opened at its first inverter's gates and `hold` low, the ring nodes joined so that the DC point is the balanced crossing, three controls; the same ring with `hold` asserted, 6 ns; the running ring at `vctrl_mid` with a 2 uA step into the inverter's gate node at 9 ns | `pm_deg`, the least margin of the inverter's self-bias loop (or its peak gain and gain margin where it never reaches 0 dB), least abs(1 + T); the tail's current, Vds and margin over its Vdsat at each control and the least, `tail_margin_mv`; `idle_converter_na`, `idle_buffer_na` and `idle_clk_out_mv`; the step's shift, overshoot and settling time of the gate's mean over each period |
+| converter | command | the top with the converter opened at its first inverter's gates and `hold` low, the ring nodes joined so that the DC point is the balanced crossing, three controls; the same ring with `hold` asserted, 6 ns; the running ring at `vctrl_mid` with a 2 uA step into the inverter's gate node at 9 ns; the running ring at `vctrl_hi` with `hold` high until 6 ns | `pm_deg`, the least margin of the inverter's self-bias loop (or its peak gain and gain margin where it never reaches 0 dB), least abs(1 + T); the tail's current, Vds and margin over its Vdsat at each control and the least, `tail_margin_mv`; `idle_converter_na`, `idle_buffer_na` and `idle_clk_out_mv`; the step's shift, overshoot and settling time of the gate's mean over each period; after `hold` falls with the ring running at `vctrl_hi`, `release_settle_ns` until every period's duty lies within 47 to 53% and `release_least_pulse_pct`, the shortest high or low time |
 | startup | deck | vdd ramps from 0 in 20 ns, both ends of the control range, 250 ns | `t_start_ns`, until ten periods lie within 2% of the final one |
 | rail_step | deck | running ring at `vctrl_mid`, the IP's supply steps 60 mV in 100 ps at 12 ns towards the middle of its range, 64 ns | `peak_pct`, the largest deviation of the ring's frequency in windows of two periods at stage 4's differential crossings, and the total edge displacement in ps |
 | release | deck | the ring set still by `.ic` (ph0 and ph2 high, ph1 and ph3 low), at 1.08 and 1.32 V, `vctrl_hi` and VDD of control, 40 ns each | `t_run_ns`, the worst time until the ring runs steadily; `clk_still_pct`, clk_out's highest level while still; `kicks_running`, kicks after the ring runs |
