@@ -1,17 +1,17 @@
 .subckt vco_start vdd vss ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n hold
 
 * STILL SENSE
-* One NOR on each stage. Its output rises only while both outputs of the stage sit below about VDD - 0.35 V,
-* which a running ring never does except for a moment at a crossing. A still stage sits at VDD - 0.48 V or
-* lower. The diode under the pull-downs sets that trip point. Two stacks with their gates in both orders load
-* the p and n outputs alike.
+* One NOR on each stage. Its output rises only while both outputs of the stage sit low, which a running ring
+* never does except for a moment at a crossing. The middle-node NMOS sets the trip point near one NMOS threshold
+* (0.51 V at ss_cold, 0.57 V at tt, 0.595 V at ss_hot, 1.08 V), so a still level above it is not seen.
+* Two stacks with their gates in both orders load the p and n outputs alike.
 xnor0pa nor0p ph0p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 1 uA at 0.48 V on both gates at ss_cold, against 0.3 uA of leak
 xnor0pb low0 ph0n nor0p vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnor0na nor0n ph0n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnor0nb low0 ph0p nor0n vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnor0p low0 ph0p foot0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small, for little load on the ring
 xnor0n low0 ph0n foot0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xfoot0 foot0 foot0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ trip point 0.73 to 0.79 V at 1.08 V and 0.89 to 0.97 V at 1.32 V over the corners
+xfoot0 foot0 foot0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ raises the pull-downs' sources, so they stay off at a still low level
 xmid0p nor0p ph0p vss vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ empties the middle node, which otherwise pumps the output to 0.5 V; long, to lose to the top device when still
 xmid0n nor0n ph0n vss vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xleak0 low0 vdd vss vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ takes the output below the diode's drop while running
@@ -49,6 +49,13 @@ xmid3p nor3p ph3p vss vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=
 xmid3n nor3n ph3n vss vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xleak3 low3 vdd vss vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
+* RESET
+* The NOR outputs are emptied while the kick is on, so the kick ends on the bleed and not on the leak.
+xreset0 low0 kick vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xreset1 low1 kick vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xreset2 low2 kick vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xreset3 low3 kick vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
 * ANY STAGE STILL
 xany0 stillb low0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xany1 stillb low1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -59,7 +66,7 @@ xanyup stillb vss vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=
 * SENSE
 xcharge sense stillb vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ a few times the bleed, so a still ring is seen within a few ns
 xbleed sense vdd vss vss sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ sets the force time with the sense capacitance
-xsensecap vss sense vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 15 fF, with the bleed a kick of 3 to 13 ns
+xsensecap vss sense vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 15 fF, with the bleed a kick of 2 to 5 ns
 
 * TRIGGER
 * Schmitt trigger, so that a kick, once started, lasts until the bleed has taken sense down to the low threshold.
@@ -71,7 +78,7 @@ xtpf tp kickb vss vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.
 xtn1 tn sense vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xtn2 kickb sense tn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xtnf tn kickb vdd vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkp kick kickb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the 4 um switch gate in well under 100 ps
+xkp kick kickb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the switch gates in well under 100 ps
 xkn kick kickb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xfp forceb kick vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xfn forceb kick vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -80,12 +87,12 @@ xfn forceb kick vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 * Stage 1's outputs are pulled apart, ph0n to VDD and ph0p down through a diode to about the ring's own low
 * level. Pulled to ground, ph0p came back faster than ph0n fell and the ring latched again at once.
 * Each output carries an idle copy of the other's path, so both see the same load.
-xforcen ph0n forceb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ beats stage 1's pair and its tail
-xclampp ph0p ph0p clampp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ holds ph0p near the ring's low level against stage 1's loads
-xforcep clampp kick vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as wide as the clamp, so the clamp sets the level
-xidlep ph0p vdd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xclampn ph0n ph0n clampn vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xidlen clampn vss vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xforcen ph0n forceb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ narrow for little load on the ring; 1.5 um left ph0n near the NOR trip point at 1.08 V
+xclampp ph0p ph0p clampp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds ph0p near the ring's low level against stage 1's loads
+xforcep clampp kick vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as wide as the clamp, so the clamp sets the level
+xidlep ph0p vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xclampn ph0n ph0n clampn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xidlen clampn vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * HOLD
 * The first inverter trips low, so hold rises before a kick and falls a guard time after it.
