@@ -605,9 +605,10 @@ Start circuit
   crossing.
 * A wired OR of the four NOR outputs, a charger and a bleed on a sense node with a 1/1 um MOS
   capacitor, and a Schmitt trigger that makes the kick.
-* The force. A 4/0.13 um PMOS pulls ph0n to VDD, and ph0p goes down through a diode-connected
-  4/0.13 um NMOS and a switch to about the ring's own low level. Idle copies on the other output keep
-  the two loads equal.
+* The force. A 2/0.13 um PMOS pulls ph0n to VDD, and ph0p goes down through a diode-connected
+  2/0.13 um NMOS and a switch to about the ring's own low level. Idle copies on the other output keep
+  the two loads equal. While the kick is on, a small NMOS on each NOR output empties it, so the kick
+  ends once the bleed has taken the sense node down and lasts 2.3 to 5.1 ns.
 * The hold. An inverter with a weak PMOS trips before the trigger, so ``hold`` rises before a kick and
   falls 1.7 to 4 ns after it.
 
@@ -624,7 +625,8 @@ The attempts before it, in order:
 * Force switches driven straight from the trigger let the force fade over several ns, and at ss_hot the
   ring slid back into a still state while held. Two more inverters drive them now.
 
-Figures of the block as built (commits 551639e to 5feccbf):
+Figures of the first cut (commits 551639e to 5feccbf, force devices 4 um, no reset of the NOR
+outputs):
 
 .. list-table::
    :header-rows: 1
@@ -647,17 +649,43 @@ Figures of the block as built (commits 551639e to 5feccbf):
      - ``release_ss_cold`` has no figure, because the ring never runs
 
 A force on ph0p alone through the clamp, with the pull-up drawn on the wrong output, still released the
-ring at ss_cold (runs after 3.2 to 6.9 ns), so that slip was not kept as the planted fault. The still
+ring at ss_cold (runs after 3.2 to 6.9 ns), so that slip was not kept as the planted fault.
+
+The design review of the first cut (cases S1 to S8) led to a second pass, which cut the load on the
+ring and fixed the kick's length (commits 1478090 and 7290c2d):
+
+* Force switches of 1.5 um with the switch above the clamp diode left the kick on for good at ss_cold,
+  because the switch's source sat at the clamp's 0.5 V and it barely conducted. A 1.5 um switch from ph0p
+  straight to ground let the ring latch again after a few periods, and at ss_hot the 1.5 um pull-up held
+  ph0n only at 0.5 to 0.7 V, below the NOR's trip point, so the kick never ended.
+* The first-cut force at 2.5 um gave kicks of 20 ns at ss_hot and a second latch after them. An NMOS of
+  0.15/0.13 um on each NOR output, on while the kick is on, cured both, and the force went to 2 um.
+* The NOR pull-downs and the foot diode went from 0.3 to 0.15 um wide at the same ratio, which halves
+  their load on every phase with the same trip point.
+* Raising the trip point did not work. A raised source for the middle-node NMOS lifted it to 0.55, 0.68
+  and 0.71 V (ss_cold, tt, ss_hot), but let the pumped charge into the NOR outputs, and the circuit then
+  kicked a running ring every 10 to 16 ns at ss_hot. At ss_cold the leak against the stack sets the trip,
+  and no size of this NOR reaches 0.1 V above the still level there, since the stack's PMOS is in weak
+  inversion at the still level.
+
+With the second pass the release bench runs after 9.61 ns (ss_cold), 8.75 ns (tt) and 11.94 ns (ss_hot)
+at worst, with one kick a run, none while running and clk_out at most 0.08% of VDD while still. The top
+at ss_cold reads 1.745 GHz on the merged core (tune bench) and 1.615 GHz on Magic's finger-by-finger
+netlist in the reviewer's deck at 0.85 V of control. The running current is unchanged (52.2 uA at
+ff_hot and 53.2 uA at ff_cold with VDD of control, quiet bench). With the 2 um pull-up, the gate-inverted
+pull-up no longer stops the ring, so the planted fault ties the charger's gate to VDD: no kick comes
+and ``release_ss_cold`` has no figure. The still
 low levels measured in the release bench are 0.48 to 0.49 V at ss_cold, 0.55 to 0.58 V at ss_hot and
 0.59 to 0.60 V at tt (1.08 V). At 1.32 V the still pattern set by ``.ic`` is left by the ring itself at
 every corner, and at tt it stays still at 1.08 V with VDD of control.
 
-Three faults of the block stand open in ``signoff/pending``. The review of the block (design review)
-measured the NOR's real trip point at 0.505 to 0.605 V, set by the middle-node NMOS, so still states
-whose low level lies above it are not seen (ss_cold at 0.5 and 0.6 V of control, tt at VDD). The stacks
-draw a running current that grows with frequency, since the middle-node NMOS takes the charge that each
-stack moves every period. The force devices and the NOR gates cost about 17% of the top at ss_cold
-(1.870 to 1.567 GHz on Magic's finger-by-finger netlist, 2.044 to 1.687 GHz on the merged one).
+Two faults of the block stand open in ``signoff/pending``. The NOR's real trip point is 0.51 V at
+ss_cold, 0.57 V at tt and 0.595 V at ss_hot (1.08 V), so still states whose low level lies above it are
+not seen (ss_cold at 0.5 and 0.6 V of control, tt at VDD; design review, case S1). The stacks draw a
+running current that grows with frequency, since the middle-node NMOS takes the charge that each stack
+moves every period. A sensor of edge activity on one stage, which does not depend on level, is the way
+left for both, and is not built. The top at ss_cold keeps only about 1% over the 1.6 GHz row on Magic's
+netlist, and the NOR inputs are still the larger share of the load on every phase.
 
 Converter
 ~~~~~~~~~

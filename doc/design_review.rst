@@ -341,12 +341,12 @@ letter for the block: C for the converter, S for the start circuit, B for the bi
    * - S3
      - The start circuit's load takes the top at ss_cold from 1.870 to 1.567 GHz on Magic's finger-by-finger netlist, below the 1.6 GHz row (2.044 to 1.687 GHz on the merged netlist that CI uses).
      - serious
-     - Not fixed.
-     - ``f_high`` row on the merged core in CI; the finger-by-finger figure is the reviewer's run only. Open in ``signoff/pending`` as ``start_loading``.
+     - Force devices cut from 4 to 2 um and the NOR pull-downs from 0.3 to 0.15 um (commits 1478090 and 7290c2d): 1.615 GHz on Magic's netlist in the reviewer's deck, 1.745 GHz on the merged core. The margin is about 1%.
+     - ``f_high`` rows of ``signoff/vco_core.toml`` (Magic's netlist, with the start circuit in the top) and ``signoff/vco.toml`` at every corner in CI.
    * - S4
      - The start circuit draws 20 to 53 uA while the ring runs.
      - minor
-     - Not fixed.
+     - Not fixed (52.2 uA at ff_hot and 53.2 uA at ff_cold after the second pass).
      - ``start_current`` row at ff_cold and ff_hot in CI, open in ``signoff/pending``.
    * - S5
      - ``hold`` can rise while the ring runs without a kick, and no row reads it.
@@ -356,8 +356,8 @@ letter for the block: C for the converter, S for the start circuit, B for the bi
    * - S6
      - The kick's length is set by the NOR outputs' leak (7 to 18.5 ns), not by the timing capacitor.
      - minor
-     - Not fixed.
-     - Release rows at every corner (worst 20.6 ns at ss_hot against 30 ns).
+     - The NOR outputs are emptied while the kick is on (commit 1478090); kicks last 2.3 to 5.1 ns.
+     - Release rows at every corner.
    * - S7
      - The release bench covers one of the two still patterns and never needs a second kick.
      - minor
