@@ -88,10 +88,10 @@ xfn forceb kick vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 * level. Pulled to ground, ph0p came back faster than ph0n fell and the ring latched again at once.
 * Each output carries an idle copy of the other's path, so both see the same load.
 xforcen ph0n forceb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ narrow for little load on the ring; 1.5 um left ph0n near the NOR trip point at 1.08 V
-xclampp ph0p ph0p clampp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds ph0p near the ring's low level against stage 1's loads
-xforcep clampp kick vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as wide as the clamp, so the clamp sets the level
+xclampp ph0p ph0p clampp vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ holds ph0p near the ring's low level against stage 1's loads
+xforcep clampp kick vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ wider than the clamp, so the clamp sets the level
 xidlep ph0p vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xclampn ph0n ph0n clampn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xclampn ph0n ph0n clampn vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xidlen clampn vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * HOLD
