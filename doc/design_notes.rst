@@ -652,7 +652,7 @@ A force on ph0p alone through the clamp, with the pull-up drawn on the wrong out
 ring at ss_cold (runs after 3.2 to 6.9 ns), so that slip was not kept as the planted fault.
 
 The design review of the first cut (cases S1 to S8) led to a second pass, which cut the load on the
-ring and fixed the kick's length (commits 1478090 and 7290c2d):
+ring and fixed the kick's length (commits 1478090, 7290c2d and 4b2d36d):
 
 * Force switches of 1.5 um with the switch above the clamp diode left the kick on for good at ss_cold,
   because the switch's source sat at the clamp's 0.5 V and it barely conducted. A 1.5 um switch from ph0p
@@ -668,10 +668,13 @@ ring and fixed the kick's length (commits 1478090 and 7290c2d):
   and no size of this NOR reaches 0.1 V above the still level there, since the stack's PMOS is in weak
   inversion at the still level.
 
-With the second pass the release bench runs after 9.61 ns (ss_cold), 8.75 ns (tt) and 11.94 ns (ss_hot)
+* The clamp diodes went from 2 to 1.5 um, for 5 MHz more at the top (commit 4b2d36d).
+
+With the second pass the release bench runs after 9.51 ns (ss_cold), 8.78 ns (tt) and 12.15 ns (ss_hot)
 at worst, with one kick a run, none while running and clk_out at most 0.08% of VDD while still. The top
-at ss_cold reads 1.745 GHz on the merged core (tune bench) and 1.615 GHz on Magic's finger-by-finger
-netlist in the reviewer's deck at 0.85 V of control. The running current is unchanged (52.2 uA at
+at ss_cold reads 1.750 GHz on the merged core (tune bench) and 1.620 GHz on Magic's finger-by-finger
+netlist in the reviewer's deck at 0.85 V of control (1.961 and 1.700 GHz at ss_hot without and with the
+start circuit). The balanced releases at ss_hot now all run, the last after 17.4 ns (commit 7290c2d). The running current is unchanged (52.2 uA at
 ff_hot and 53.2 uA at ff_cold with VDD of control, quiet bench). With the 2 um pull-up, the gate-inverted
 pull-up no longer stops the ring, so the planted fault ties the charger's gate to VDD: no kick comes
 and ``release_ss_cold`` has no figure. The still

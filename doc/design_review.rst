@@ -341,7 +341,7 @@ letter for the block: C for the converter, S for the start circuit, B for the bi
    * - S3
      - The start circuit's load takes the top at ss_cold from 1.870 to 1.567 GHz on Magic's finger-by-finger netlist, below the 1.6 GHz row (2.044 to 1.687 GHz on the merged netlist that CI uses).
      - serious
-     - Force devices cut from 4 to 2 um and the NOR pull-downs from 0.3 to 0.15 um (commits 1478090 and 7290c2d): 1.615 GHz on Magic's netlist in the reviewer's deck, 1.745 GHz on the merged core. The margin is about 1%.
+     - Force devices cut from 4 to 2 um, the clamp diodes to 1.5 um and the NOR pull-downs from 0.3 to 0.15 um (commits 1478090, 7290c2d and 4b2d36d): 1.620 GHz on Magic's netlist in the reviewer's deck, 1.750 GHz on the merged core. The margin is about 1%.
      - ``f_high`` rows of ``signoff/vco_core.toml`` (Magic's netlist, with the start circuit in the top) and ``signoff/vco.toml`` at every corner in CI.
    * - S4
      - The start circuit draws 20 to 53 uA while the ring runs.
