@@ -2,10 +2,12 @@ import os
 import sys
 from pathlib import Path
 
+import numpy
+
 from figures import report
 from loop import phase_margin
-from waveform import (MeasureError, frequency, pulses_after, read_wrdata, running_since, settle_time, step_response,
-                      step_time, swing)
+from waveform import (MeasureError, crossings, frequency, pulses_after, read_wrdata, running_since, settle_time,
+                      step_response, step_time, swing)
 
 CYCLES = 20
 TUNE_CYCLES = 5
@@ -131,10 +133,24 @@ def release_run(name, volts):
         "kicks_running": pulses_after(time, values["xvco.xstart.kick"], volts / 2, start),
         "holds_running": pulses_after(time, values["xvco.hold"], volts / 2, start),
     }
-    still = (time >= RELEASE_SETTLE) & (time <= start)
+    still = (time >= RELEASE_SETTLE) & (time <= start) & quiet_since(time, values["xvco.ph3p"] - values["xvco.ph3n"], RELEASE_LONGEST)
     if still.any():
         found["clk_still_pct"] = 100 * float(values["clk_out"][still].max()) / volts
     return found
+
+
+def quiet_since(time, value, longest):
+    """True where value has had no rising crossing of zero within the last longest seconds: the ring is still there.
+
+    The ring's first, uneven periods come before the steady run that running_since finds, and clk_out follows
+    them, so they are not counted as still.
+    """
+    rises = crossings(time, value, 0.0, "rise")
+    if not len(rises):
+        return numpy.ones_like(time, dtype=bool)
+    previous = numpy.searchsorted(rises, time, side="right") - 1
+    since = time - rises[numpy.maximum(previous, 0)]
+    return (previous < 0) | (since > longest)
 
 
 def release():

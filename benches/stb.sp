@@ -12,7 +12,7 @@ xbias vdd 0 vctrl iref vbp pbias vco_bias
 xota vdd 0 rep_ota vbp pbias vbn vco_ota
 xcore vdd 0 vbp vbn rep ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vco_core
 xd2s vdd 0 ph3p ph3n vbn hold clk_out vco_d2s
-xstart vdd 0 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n hold vco_start
+xstart vdd 0 ph0p ph0n ph2p ph2n ph3p ph3n hold vco_start
 vinject rep_ota rep dc 0 ac 1
 iinject 0 rep_ota dc 0 ac 0
 xwires 0 vctrl iref vbp pbias vbn rep ph3p ph3n clk_out vco_wires

@@ -1,42 +1,22 @@
-.subckt vco_start vdd vss ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n hold
+.subckt vco_start vdd vss ph0p ph0n ph2p ph2n ph3p ph3n hold
 
 * STILL SENSE
-* One NOR on each stage. Its output rises only while both outputs of the stage sit low, which a running ring
-* never does except for a moment at a crossing. The middle-node NMOS sets the trip point near one NMOS threshold
-* (0.51 V at ss_cold, 0.57 V at tt, 0.595 V at ss_hot, 1.08 V), so a still level above it is not seen.
-* Two stacks with their gates in both orders load the p and n outputs alike.
-xnor0pa nor0p ph0p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 1 uA at 0.48 V on both gates at ss_cold, against 0.3 uA of leak
-xnor0pb low0 ph0n nor0p vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnor0na nor0n ph0n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnor0nb low0 ph0p nor0n vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnor0p low0 ph0p foot0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ small, for little load on the ring
-xnor0n low0 ph0n foot0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xfoot0 foot0 foot0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ raises the pull-downs' sources, so they stay off at a still low level
-xmid0p nor0p ph0p vss vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ empties the middle node, which otherwise pumps the output to 0.5 V; long, to lose to the top device when still
-xmid0n nor0n ph0n vss vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xleak0 low0 vdd vss vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ takes the output below the diode's drop while running
+* One NOR on each of stages 3 and 4. Every still state has every other stage low, so two neighbours see both
+* patterns, and stages 1 and 2 carry no sense load. A NOR output rises only while both outputs of its stage
+* sit low, which a running ring never does except for a moment at a crossing. The middle-node NMOS sets the
+* trip point near one NMOS threshold (0.51 V at ss_cold, 0.57 V at tt, 0.595 V at ss_hot, 1.08 V), so a still
+* level above it is not seen. Two stacks with their gates in both orders load the p and n outputs alike.
 
-xnor1pa nor1p ph1p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnor1pb low1 ph1n nor1p vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnor1na nor1n ph1n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnor1nb low1 ph1p nor1n vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnor1p low1 ph1p foot1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnor1n low1 ph1n foot1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xfoot1 foot1 foot1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmid1p nor1p ph1p vss vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmid1n nor1n ph1n vss vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xleak1 low1 vdd vss vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-xnor2pa nor2p ph2p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnor2pa nor2p ph2p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 1 uA at 0.48 V on both gates at ss_cold, against 0.3 uA of leak
 xnor2pb low2 ph2n nor2p vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnor2na nor2n ph2n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnor2nb low2 ph2p nor2n vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnor2p low2 ph2p foot2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnor2p low2 ph2p foot2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ small, for little load on the ring
 xnor2n low2 ph2n foot2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xfoot2 foot2 foot2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmid2p nor2p ph2p vss vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfoot2 foot2 foot2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ raises the pull-downs' sources, so they stay off at a still low level
+xmid2p nor2p ph2p vss vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ empties the middle node, which otherwise pumps the output to 0.5 V; long, to lose to the top device when still
 xmid2n nor2n ph2n vss vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xleak2 low2 vdd vss vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xleak2 low2 vdd vss vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ takes the output below the diode's drop while running
 
 xnor3pa nor3p ph3p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnor3pb low3 ph3n nor3p vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -51,14 +31,10 @@ xleak3 low3 vdd vss vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0
 
 * RESET
 * The NOR outputs are emptied while the kick is on, so the kick ends on the bleed and not on the leak.
-xreset0 low0 kick vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xreset1 low1 kick vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xreset2 low2 kick vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xreset3 low3 kick vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * ANY STAGE STILL
-xany0 stillb low0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xany1 stillb low1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xany2 stillb low2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xany3 stillb low3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xanyup stillb vss vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, so any one NOR pulls stillb low

@@ -171,3 +171,27 @@ def test_slow_ramp_fails_on_a_missing_run(run):
     phase = numpy.cumsum(numpy.full_like(time, 20e-12 / 1e-9))
     write(run / "slow_ramp_mid.dat", time, numpy.where(phase % 1.0 < 0.5, 1.2, 0.0))
     assert post.main(["post.py", "slow_ramp"]) == 1
+
+
+def test_clock_while_the_ring_runs_unevenly_is_not_read_as_still(run):
+    # The ring swings unevenly from 6 ns and steadily from 10 ns; clk_out follows it from 6 ns.
+    for name, volts in (("lo_hi", 1.08), ("lo_vdd", 1.08), ("hi_hi", 1.32), ("hi_vdd", 1.32)):
+        time, value = ring(10e-9)
+        early = (time >= 6e-9) & (time < 10e-9)
+        value[early] = 0.2 * numpy.sign(numpy.sin(2 * numpy.pi * time[early] / 0.7e-9))
+        clock = numpy.where(time >= 6e-9, volts * (value > 0), 0.0)
+        clock[(time > 5.2e-9) & (time < 5.4e-9)] = 0.3 * volts if name == "hi_vdd" else 0.0
+        kick = numpy.zeros_like(time)
+        write(run / f"release_{name}.dat", time, 0.8 + value / 2, 0.8 - value / 2, clock, kick, kick)
+    figures = post.release()
+    assert figures["clk_still_pct"] == pytest.approx(30, rel=1e-6)
+    assert figures["clk_still_pct_lo_hi"] == pytest.approx(0, abs=1e-9)
+
+
+def test_quiet_since_marks_only_the_time_after_the_last_edge():
+    time = numpy.arange(0, 20e-9, STEP)
+    value = numpy.where((time > 3e-9) & (time < 3.5e-9), 0.1, -0.1)
+    still = post.quiet_since(time, value, 2e-9)
+    assert still[time < 3e-9].all()
+    assert not still[(time > 3.01e-9) & (time < 4.99e-9)].any()
+    assert still[time > 5.01e-9].all()

@@ -205,7 +205,7 @@ def test_split_top_gives_each_block_its_supply():
     assert ".subckt vco_split vdd_bias vdd_ota vdd_core vdd_converter vdd_start vss vctrl iref clk_out" in text
     assert "xcore vdd_core vss vbp vbn rep" in text
     assert "xd2s vdd_converter vss ph3p ph3n vbn hold clk_out vco_d2s" in text
-    assert "xstart vdd_start vss ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n hold vco_start" in text
+    assert "xstart vdd_start vss ph0p ph0n ph2p ph2n ph3p ph3n hold vco_start" in text
     assert " vdd " not in text.replace("vdd_", "")
 
 

@@ -27,7 +27,7 @@ rph3n ph3n vss 1meg
 rout out vss 1meg
 .ends vco_d2s
 
-.subckt vco_start vdd vss ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n hold
+.subckt vco_start vdd vss ph0p ph0n ph2p ph2n ph3p ph3n hold
 rhold hold vss 1meg
 .ends vco_start
 
