@@ -598,12 +598,13 @@ Start circuit
 
 ``vco_start`` has four parts:
 
-* A ratioed NOR on each stage. Two series PMOS stacks of 1/0.13 um, gates in both orders so that p and n
-  see the same load, pull the NOR output up only while both outputs of the stage sit low, which a
+* A ratioed NOR on each of stages 3 and 4. Every still state has every other stage low, so these two
+  neighbours see both still patterns. Two series PMOS stacks of 1/0.13 um, gates in both orders so that
+  p and n see the same load, pull the NOR output up only while both outputs of the stage sit low, which a
   running ring does only near a crossing. The NMOS pull-downs stand on a 0.3/0.13 um diode, and a
   0.15/1 um NMOS empties each stack's middle node so that it pumps no charge onto the output at every
   crossing.
-* A wired OR of the four NOR outputs, a charger and a bleed on a sense node with a 1/1 um MOS
+* A wired OR of the two NOR outputs, a charger and a bleed on a sense node with a 1/1 um MOS
   capacitor, and a Schmitt trigger that makes the kick.
 * The force. A 2/0.13 um PMOS pulls ph0n to VDD, and ph0p goes down through a diode-connected
   2/0.13 um NMOS and a switch to about the ring's own low level. Idle copies on the other output keep
@@ -682,13 +683,24 @@ low levels measured in the release bench are 0.48 to 0.49 V at ss_cold, 0.55 to 
 0.59 to 0.60 V at tt (1.08 V). At 1.32 V the still pattern set by ``.ic`` is left by the ring itself at
 every corner, and at tt it stays still at 1.08 V with VDD of control.
 
+The first two passes sensed every stage. That still cost too much at the top: the core's own
+configuration, on Magic's finger-by-finger netlist, read 1.5695 GHz at ss_cold against the 1.6 GHz row
+(``signoff/vco_core.toml`` tune, commit bf11edc). With the NORs on stages 3 and 4 only, it reads
+1.6728 GHz (commit af99754), and the running current falls to 25.5 uA at ff_cold with VDD of control and
+3.3 uA at ``vctrl_lo`` (quiet bench). The release bench then runs after 11.4 (ss_cold), 11.3 (tt) and
+16.1 ns (ss_hot) at worst, with one kick a run and none while running, and ten balanced releases at
+ss_hot all run, the last after 22.1 ns. In that release bench clk_out first rose 70 ps before the steady
+run that the bench times, while the ring already swung unevenly after the kick, and the bench read it as
+a clock resting high in a still ring. The bench now reads clk_out as still only where stage 4 has had no
+edge for 2 ns, which is what a still ring is.
+
 Two faults of the block stand open in ``signoff/pending``. The NOR's real trip point is 0.51 V at
 ss_cold, 0.57 V at tt and 0.595 V at ss_hot (1.08 V), so still states whose low level lies above it are
 not seen (ss_cold at 0.5 and 0.6 V of control, tt at VDD; design review, case S1). The stacks draw a
 running current that grows with frequency, since the middle-node NMOS takes the charge that each stack
 moves every period. A sensor of edge activity on one stage, which does not depend on level, is the way
-left for both, and is not built. The top at ss_cold keeps only about 1% over the 1.6 GHz row on Magic's
-netlist, and the NOR inputs are still the larger share of the load on every phase.
+left for both, and is not built. Stages 3 and 4 carry the NOR inputs and stage 1
+the force devices, so the phases are not loaded alike.
 
 Converter
 ~~~~~~~~~

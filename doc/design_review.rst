@@ -244,7 +244,7 @@ matching, the model and the jitter estimate, and are not built yet.
      - The four-stage ring has still states at ss_cold and ss_hot (stages alternating between about 1.06 and 0.5 V), and every 2 us ramp at those corners with 0.85 V or VDD of control ended still.
      - serious
      - The start circuit ``vco_start`` senses a still ring, forces stage 1 apart for a fixed time, repeats while the ring is still, and holds clk_out low. The cause is not removed in the circuit.
-     - Release rows at every corner, balanced-release rows at ss_cold and ss_hot and the quiet rows in CI; ``make slow-ramps`` for the 2 us ramps, recorded in ``doc/slow_ramps.txt``. The balanced row at ss_hot fails (one of ten still at 32 ns) and stands in ``signoff/pending``.
+     - Release rows at every corner, balanced-release rows at ss_cold and ss_hot and the quiet rows in CI; ``make slow-ramps`` for the 2 us ramps at ss_cold and ss_hot, recorded in ``doc/slow_ramps.txt``.
    * - 18
      - A 60 mV rail step moves the ring's frequency by 9.0% (ss_cold) and 6.4% (tt) within 2 ns.
      - serious
@@ -341,12 +341,12 @@ letter for the block: C for the converter, S for the start circuit, B for the bi
    * - S3
      - The start circuit's load takes the top at ss_cold from 1.870 to 1.567 GHz on Magic's finger-by-finger netlist, below the 1.6 GHz row (2.044 to 1.687 GHz on the merged netlist that CI uses).
      - serious
-     - Force devices cut from 4 to 2 um, the clamp diodes to 1.5 um and the NOR pull-downs from 0.3 to 0.15 um (commits 1478090, 7290c2d and 4b2d36d): 1.620 GHz on Magic's netlist in the reviewer's deck, 1.750 GHz on the merged core. The margin is about 1%.
+     - Force devices cut from 4 to 2 um, the clamp diodes to 1.5 um and the NOR pull-downs from 0.3 to 0.15 um (commits 1478090, 7290c2d and 4b2d36d), and the NORs kept on stages 3 and 4 only (commit af99754): 1.6728 GHz at ss_cold on Magic's netlist in ``signoff/vco_core.toml``.
      - ``f_high`` rows of ``signoff/vco_core.toml`` (Magic's netlist, with the start circuit in the top) and ``signoff/vco.toml`` at every corner in CI.
    * - S4
      - The start circuit draws 20 to 53 uA while the ring runs.
      - minor
-     - Not fixed (52.2 uA at ff_hot and 53.2 uA at ff_cold after the second pass).
+     - Halved with the NORs on two stages (25.5 uA at ff_cold with VDD of control, commit af99754); not removed.
      - ``start_current`` row at ff_cold and ff_hot in CI, open in ``signoff/pending``.
    * - S5
      - ``hold`` can rise while the ring runs without a kick, and no row reads it.
