@@ -6,8 +6,10 @@ devices of IHP SG13G2. Four source-coupled NMOS pairs with symmetric PMOS loads 
 ring. A control-to-bias stage turns the ground-referenced control voltage into a current that sets the
 load bias ``vbp`` below VDD, and a replica stage with a five-transistor OTA sets every tail current so
 that a switched stage swings from VDD down to ``vbp``. A step on the core rail is therefore seen as
-common mode. A self-biased amplifier, an AC-coupled inverter held at its own trip point and an output
-inverter turn stage 4 into a CMOS clock for one ``sg13g2_buf_8``.
+common mode. An NMOS-input amplifier with a mirror load and its tail on the ring's bias, an AC-coupled
+inverter held at its own trip point and an output inverter turn stage 4 into a CMOS clock for one
+``sg13g2_buf_8``. The ring has still states at the slow corners, and a start circuit senses a still ring,
+pulls stage 1 apart for a few ns, repeats while the ring is still and holds clk_out low meanwhile.
 
 Ports
 -----
@@ -39,7 +41,7 @@ Ports
    * - ``clk_out``
      - out
      - CMOS
-     - drives one ``sg13g2_buf_8``; rests between the rails (0.6 to 1.0 V) while the ring is still
+     - drives one ``sg13g2_buf_8``; held low while the start circuit acts on a still ring
 
 Operating conditions
 --------------------
@@ -80,11 +82,7 @@ where a row has samples. Typical is the value at tt.
 
 .. include:: tables/rows.rst
 
-The specification's rows are met at every corner except the converter's self-bias loop margin
-(``pm_converter``). Broken at its tail gate, that loop never reaches 0 dB at the still ring's balanced
-point, so there is no crossover and no phase margin to read. Three recorded attempts left it so, with
-a best figure of 146 degrees at ss_cold only (design notes, converter loop margin). In the same run its peak gain is
-0.0048 to 0.37, its gain margin at least 53.2 dB and abs(1 + T) at least 0.9965.
+ROWS_SENTENCE
 
 Area
 ----
@@ -96,7 +94,8 @@ Current by block
 ----------------
 
 VDD current of each block at the 1.2 GHz control at tt, from the power bench's run with each block on
-its own supply meter (extracted core, |run|). The reference current and the buffer are not counted.
+its own supply meter (extracted core, |run|). The supply bench reads the same split at every corner.
+The reference current and the buffer are not counted.
 
 .. include:: tables/current.rst
 
@@ -196,10 +195,15 @@ Layout of ``vco_core``:
 Known limitations
 -----------------
 
-- The converter's self-bias loop has no phase margin to read (above).
-- The four-stage ring has stable DC states with the stages alternating between a high and a low common
-  mode. No supply ramp, step, dip, brown-out or control step tried reached them, and every bench starts
-  from a running ring, but they are not removed in the circuit.
+- The four-stage ring has still DC states with the stages alternating between a high and a low common
+  mode, which 2 us supply ramps reach at ss_cold and ss_hot. The start circuit leaves those that the
+  release, balanced-release and slow-ramp benches reach, but its sensor does not see a still state whose
+  low level lies above about 0.51 V (ss_cold) to 0.6 V (ss_hot), which exists at ss_cold with 0.5 to
+  0.6 V of control and at tt with VDD of control.
+- A 60 mV step of the supply moves the frequency by up to 8.5% for a few ns (rail-step bench), against
+  our own 1% target.
+- The start circuit draws up to about 26 uA while the ring runs.
+- Start-up takes up to SLOWEST_START ns against the 200 ns row, over our own 150 ns target.
 - Only ``vco_core`` is drawn. The bias path, the OTA and the converter are judged as schematics with
   estimated wire loads.
 

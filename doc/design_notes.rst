@@ -841,10 +841,14 @@ of 93 mV against a Vdsat of 163 mV at ``vctrl_lo``, where the 3 uA floor leaves 
 Slow supply ramps
 ~~~~~~~~~~~~~~~~~
 
-A 2 us ramp of every supply costs more than ten CPU-minutes a control once the ring runs during the
-ramp, because the truncation error then sets steps of a few ps whatever the maximum step. The
-``slow_ramp`` bench therefore runs only in ``make slow-ramps``, which writes ``doc/slow_ramps.txt``.
-SLOW_RAMP_RECORD
+A 2 us ramp of every supply costs about five CPU-minutes a control, and more at some corners, once the
+ring runs during the ramp, because the truncation error then sets steps of a few ps whatever the maximum
+step. Three controls at two corners would add about half an hour to CI, so the ``slow_ramp`` bench runs
+only in ``make slow-ramps``, which writes ``doc/slow_ramps.txt``. On commit af99754 the ring runs
+steadily 11.5 ns (ss_cold) and 9.5 ns (ss_hot) after the end of the ramp at mid control, and 5.2 to
+5.9 ns after it at ``vctrl_hi`` and VDD of control: the start circuit has already released it during
+the ramp. The design review's 2 us ramp at ss_hot with VDD of control, on the first cut, saw the ring
+fall still at about 0.43 V of supply and 18 kicks before it ran.
 
 Crossings
 ---------
