@@ -847,7 +847,8 @@ step. Three controls at two corners would add about half an hour to CI, so the `
 only in ``make slow-ramps``, which writes ``doc/slow_ramps.txt``. On commit af99754 the ring runs
 steadily 11.5 ns (ss_cold) and 9.5 ns (ss_hot) after the end of the ramp at mid control, and 5.2 to
 5.9 ns after it at ``vctrl_hi`` and VDD of control: the start circuit has already released it during
-the ramp. The design review's 2 us ramp at ss_hot with VDD of control, on the first cut, saw the ring
+the ramp. A run at tt, ff_cold and ff_hot was started and stopped unfinished, so those corners have no
+record. The design review's 2 us ramp at ss_hot with VDD of control, on the first cut, saw the ring
 fall still at about 0.43 V of supply and 18 kicks before it ran.
 
 Crossings
