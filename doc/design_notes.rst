@@ -729,6 +729,13 @@ The switch now sits at the tail's source, so ``amp`` floats up beside the gate a
 its running charge. The reviewer's run of that fix at ss_cold gave every period within 47 to 53% from
 2 ns after release, with the gate at 1.109 V at most.
 
+``make duty-mismatch`` was started on commit a09701d, with the first cut of the start circuit, and
+stopped before it finished to leave the cores to CI. Of 30 samples at ss_cold, 20 gave 51.0 to 52.7%
+duty, and in the other 10 the control range reached only 1.51 to 1.58 GHz at the top, so the search for
+1.6 GHz gave no figure. Of the samples at ff_hot, 15 finished, with 47.7 to 49.1%. The earlier record in
+``doc/duty_mismatch.txt`` is of the converter before this change. Whether the start circuit's sensor acts
+in the slow samples was not checked. The start circuit's load has since fallen (start circuit, above).
+
 Figures of commit 90a35dd, and of f051099 where named:
 
 .. list-table::
