@@ -211,4 +211,4 @@ Known limitations
 .. |core_run| replace:: the same run of ``signoff/vco_core.toml``
 .. |area| replace:: 1358.3
 .. |ramp| replace:: in the same CI run the frequency stayed within 1.1988 to 1.2012 GHz at 0.4349 V of control, a deviation of 0.194% of 1.2 GHz, which covers the bias path's share of the supply shift only
-.. |duty_run| replace:: circuit of commit 3d8cbf1, the same as in the CI run
+.. |duty_run| replace:: circuit of commit 3d8cbf1, with the converter before its tail moved to ``vbn``; the run on the present converter did not finish (design notes, converter)
