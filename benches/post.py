@@ -163,11 +163,12 @@ def release():
             found[f"{key}_{supply_end}_{control}"] = value
         if "clk_still_pct" in run:
             levels.append(run["clk_still_pct"])
-    if not levels:
-        raise NotToggling(f"the ring ran within {RELEASE_SETTLE * 1e9:g} ns in every run, so no clock level was judged")
     runs = [f"{supply_end}_{control}" for supply_end, control in RELEASE_RUNS]
     found["t_run_ns"] = max(found[f"t_run_ns_{run}"] for run in runs)
-    found["clk_still_pct"] = max(levels)
+    if levels:
+        found["clk_still_pct"] = max(levels)
+    else:
+        print(f"# release: the ring was never still after {RELEASE_SETTLE * 1e9:g} ns in any run, so clk_out has no still level")
     found["kicks_running"] = sum(found[f"kicks_running_{run}"] for run in runs)
     found["holds_running"] = sum(found[f"holds_running_{run}"] for run in runs)
     return found

@@ -195,3 +195,11 @@ def test_quiet_since_marks_only_the_time_after_the_last_edge():
     assert still[time < 3e-9].all()
     assert not still[(time > 3.01e-9) & (time < 4.99e-9)].any()
     assert still[time > 5.01e-9].all()
+
+
+def test_release_of_a_ring_never_still_after_the_settle_time_gives_no_clock_level(run, capsys):
+    for name, volts in (("lo_hi", 1.08), ("lo_vdd", 1.08), ("hi_hi", 1.32), ("hi_vdd", 1.32)):
+        release_run(run, name, 2e-9 if name != "hi_vdd" else 3e-9, volts, 0.0)
+    assert post.main(["post.py", "release"]) == 0
+    printed = capsys.readouterr().out
+    assert "t_run_ns = 3" in printed and "clk_still_pct =" not in printed

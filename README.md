@@ -36,20 +36,15 @@ repeats while the ring is still, and holds clk_out low through the converter's `
 
 ## Results
 
-The figures below are from the CI run (`bash .ci/run` on a clean clone of commit 6d2bbf2, with an empty
+The figures below are from the CI run (`bash .ci/run` on a clean clone of commit c8e37d8, with an empty
 HOME, on this machine's 8 cores), copied as `signoff run` printed them in its `spec/table.md`. In every
 row of `signoff/vco.toml` the ring core `vco_core` is the extracted layout, with the fingers of each
-device merged (`make pex`), and `vco_bias`, `vco_ota`, `vco_d2s` and the buffer are schematics. `signoff`
-labels these rows "on the schematic" because some blocks are schematics. The three model rows judge the
-real-number model (`model/vco.sv`), fitted at each corner, against whole-VCO runs with the core
-extracted, and the last two are the project's own rows on the model's tuning range. The jitter row is
-an estimate from `.noise`, since ngspice has no periodic noise analysis. The verdict of
-`signoff/vco.toml` was `SIGNOFF OPEN`: the converter loop's row has no figure (its loop gain never
-reaches 0 dB, so there is no phase margin to read), after three recorded attempts, and it stands in
-`signoff/pending`. Both planted faults of this configuration were caught. `doc/datasheet.rst` gives
-every row's least, typical and greatest figure, the current by block, the jitter estimate and the
-model's parameters from the same run. A second clean-clone CI run of commit 9c3cef2, after two code changes that
-keep behaviour as it was, printed the same two tables and also exited 0.
+device merged (`make pex`), and `vco_bias`, `vco_ota`, `vco_d2s`, `vco_start` and the buffer are
+schematics. `signoff` labels these rows "on the schematic" because some blocks are schematics. The model
+rows judge the real-number model (`model/vco.sv`), fitted at each corner, against whole-VCO runs with the
+core extracted. The jitter row is an estimate from `.noise`, since ngspice has no periodic noise analysis.
+VERDICT_SENTENCE `doc/datasheet.rst` gives every row's least, typical and greatest figure, the current
+by block, the jitter estimate and the model's parameters from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
