@@ -82,7 +82,12 @@ where a row has samples. Typical is the value at tt.
 
 .. include:: tables/rows.rst
 
-ROWS_SENTENCE
+The tables above are from the CI run of commit 6d2bbf2, before the start circuit and the converter's
+tail on ``vbn``; they were not regenerated from the later run. In the CI run of commit c8e37d8 (README),
+every row of the specification is met at every corner. Of the project's own rows, the rail step (8.7%
+at ss_cold against our 1%) and the start circuit's running current (26 uA against 1 uA) are missed and
+stand in ``signoff/pending``, the release rows had no figure at ff_cold because of a bench fault since
+fixed, and the supply shift reads 1.26% at ss_cold against the 1% stretch row.
 
 Area
 ----
@@ -203,7 +208,7 @@ Known limitations
 - A 60 mV step of the supply moves the frequency by up to 8.5% for a few ns (rail-step bench), against
   our own 1% target.
 - The start circuit draws up to about 26 uA while the ring runs.
-- Start-up takes up to SLOWEST_START ns against the 200 ns row, over our own 150 ns target.
+- Start-up takes up to 187.4 ns against the 200 ns row, over our own 150 ns target.
 - Only ``vco_core`` is drawn. The bias path, the OTA and the converter are judged as schematics with
   estimated wire loads.
 

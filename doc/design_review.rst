@@ -264,7 +264,7 @@ matching, the model and the jitter estimate, and are not built yet.
      - ``./setup.sh && make`` fails on a fresh clone, because the tuning target needs the extracted core.
      - serious
      - ``make tuning`` depends on ``pex``.
-     - The CI run on a clean clone with an empty HOME named in the README.
+     - None this time. The clean-clone CI runs ``make check``, whose signoff target builds ``pex`` as well, but ``./setup.sh && make`` itself was not run on a clean clone.
    * - 27
      - The ring's wire loads were missing from every schematic run.
      - minor

@@ -43,40 +43,58 @@ device merged (`make pex`), and `vco_bias`, `vco_ota`, `vco_d2s`, `vco_start` an
 schematics. `signoff` labels these rows "on the schematic" because some blocks are schematics. The model
 rows judge the real-number model (`model/vco.sv`), fitted at each corner, against whole-VCO runs with the
 core extracted. The jitter row is an estimate from `.noise`, since ngspice has no periodic noise analysis.
-VERDICT_SENTENCE `doc/datasheet.rst` gives every row's least, typical and greatest figure, the current
-by block, the jitter estimate and the model's parameters from the same run.
+The verdict of `signoff/vco.toml` in that run was `SIGNOFF FAIL`. The release rows had no figure at
+ff_cold, where the ring left the still pattern within 5 ns in every run and the bench then printed
+nothing; commit f55b0d2 fixes the bench so that the time to run stands and clk_out's still level is
+judged only where a still time exists. The other misses, the rail step and the start circuit's running
+current, stand in `signoff/pending`. All three planted faults of this configuration were caught.
+`make check` stops at the first configuration that fails, so `signoff/vco_core.toml` did not run; its
+last run is described below. A clean-clone CI run of f55b0d2 with an empty HOME was started after it and
+had not finished when this was written. `doc/datasheet.rst` still gives the tables of the CI run of
+commit 6d2bbf2.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| CMOS clock at mid control, least swing, typical corner | at least 90 | 106.34 | % | tt | 106.34 | 106.34 | met, core extracted |
-| CMOS clock at mid control, least swing | at least 90 | 102.34 | % | ff_hot | 102.34 | 111.97 | met, core extracted |
-| frequency at the bottom of the control range | at most 0.8 | 0.59536 | GHz | ff_hot | 0.24383 | 0.59536 | met, core extracted |
-| frequency at the top of the control range | at least 1.6 | 2.0461 | GHz | ss_cold | 2.0461 | 2.9706 | met, core extracted |
-| frequency shift from 1.08 to 1.32 V at the 1.2 GHz control | at most 3 | 0.6134 | % | ss_cold | 0.13331 | 0.6134 | met, core extracted |
-| frequency shift from 1.08 to 1.32 V, stretch goal | at most 1 | 0.6134 | % | ss_cold | 0.13331 | 0.6134 | met, core extracted (stretch) |
-| clk_out duty cycle at 1.6 GHz | at least 47, at most 53 | 50.84 | % | ss_hot | 49.847 | 50.84 | met, core extracted |
-| replica low level against the load bias, untrimmed, under mismatch | at most 30 | 23.269 | mV | ff_hot sample 4 | 0.89936 | 23.269 | met, core extracted |
-| replica loop phase margin | at least 55 | 68.31 | deg | ff_cold | 68.31 | 79.834 | met, core extracted |
-| converter self-bias loop phase margin | at least 55 |  | deg |  |  |  | not measured: no crossover |
-| oscillation settled after the supply ramp starts | at most 200 | 182.49 | ns | ss_cold | 115.06 | 182.49 | met, core extracted |
-| VDD current at 1.2 GHz, without the reference and the buffer | at most 1.6 | 1.1156 | mA | tt | 1.1156 | 1.1156 | met, core extracted |
-| model against transistors, frequency over the control range | at most 3 | 1.2657 | % | ss_cold | 0.15454 | 1.2657 | met, model against core extracted |
-| period jitter at 1.2 GHz, an estimate from .noise | no limit | 1168.2 | fs | tt | 1076 | 1605.8 | estimate, core extracted (stretch) |
-| model's frequency at the bottom of the control range | at most 0.8 | 0.59689 | GHz | ff_hot | 0.24402 | 0.59689 | met, model |
-| model's frequency at the top of the control range | at least 1.6 | 2.0721 | GHz | ss_cold | 2.0721 | 2.99 | met, model |
+| CMOS clock at mid control, least swing, typical corner | at least 90 | 102.39 | % | tt | 102.39 | 102.39 | met on the schematic |
+| CMOS clock at mid control, least swing | at least 90 | 100.76 | % | ff_hot | 100.76 | 105.81 | met on the schematic |
+| frequency at the bottom of the control range | at most 0.8 | 0.54515 | GHz | ff_hot | 0.22281 | 0.54515 | met on the schematic |
+| frequency at the top of the control range | at least 1.6 | 1.812 | GHz | ss_cold | 1.812 | 2.6464 | met on the schematic |
+| frequency shift from 1.08 to 1.32 V at the 1.2 GHz control | at most 3 | 1.261 | % | ss_cold | 0.24732 | 1.261 | met on the schematic |
+| frequency shift from 1.08 to 1.32 V, stretch goal | at most 1 | 1.261 | % | ss_cold | 0.24732 | 1.261 | missed on the schematic (stretch) |
+| clk_out duty cycle at 1.6 GHz | at least 47, at most 53 | 51.801 | % | ss_cold | 48.199 | 51.801 | met on the schematic |
+| replica low level against the load bias, untrimmed, under mismatch | at most 30 | 23.269 | mV | ff_hot sample 4 | 0.89937 | 23.269 | met on the schematic |
+| replica loop phase margin | at least 55 | 69.23 | deg | ff_cold | 69.23 | 80.252 | met on the schematic |
+| converter self-bias loop phase margin | at least 55 | 77.137 | deg | ss_hot | 77.137 | 84.369 | met on the schematic |
+| oscillation settled after the supply ramp starts | at most 200 | 187.41 | ns | ss_cold | 116.28 | 187.41 | met on the schematic |
+| VDD current at 1.2 GHz, without the reference and the buffer | at most 1.6 | 0.80905 | mA | tt | 0.80905 | 0.80905 | met on the schematic |
+| model against transistors, frequency over the control range | at most 3 | 1.5849 | % | ss_cold | 0.15157 | 1.5849 | met on the schematic |
+| period jitter at 1.2 GHz, an estimate from .noise | no limit | 1087.8 | fs | tt | 998.73 | 1532.1 | measured on the schematic (stretch) |
+| model's frequency at the bottom of the control range | at most 0.8 | 0.5424 | GHz | ff_hot | 0.22224 | 0.5424 | met on the schematic |
+| model's frequency at the top of the control range | at least 1.6 | 1.8363 | GHz | ss_cold | 1.8363 | 2.6626 | met on the schematic |
+| model against transistors at tt, the row that the planted bias fault is judged by | at most 3 | 0.15157 | % | tt | 0.15157 | 0.15157 | met on the schematic |
+| peak frequency deviation after a 60 mV step of the IP's supply with a 100 ps edge, mid control | at most 1 | 8.7149 | % | ss_cold | 4.2911 | 8.7149 | missed on the schematic |
+| converter current at the 1.2 GHz control | at most 500 | 207.13 | uA | ff_hot | 83.374 | 207.13 | met on the schematic |
+| converter current at the 1.2 GHz control, target at the typical corner | at most 250 | 98.786 | uA | tt | 98.786 | 98.786 | met on the schematic (stretch) |
+| converter tail's Vds over its Vdsat at the balanced crossing, least over the control range | at least 25 | 45.364 | mV | ss_hot | 45.364 | 352.83 | met on the schematic |
+| time from the fall of hold, with the ring running at vctrl_hi, until every period of clk_out is within the duty row's bounds | at most 5 | 3.3655 | ns | ss_cold | 1.3411 | 3.3655 | met on the schematic |
+| shortest high or low time of clk_out after hold falls, share of its period | at least 25 | 26.597 | % | ff_hot | 26.597 | 45.247 | met on the schematic |
+| clk_out with the ring still and hold asserted | at most 50 | 0.019592 | mV | ff_hot | 4.5134e-06 | 0.019592 | met on the schematic |
+| converter current with the ring still and hold asserted | at most 1000 | 262.31 | nA | ff_hot | 0.006685 | 262.31 | met on the schematic |
+| clock buffer current with the ring still and hold asserted | at most 1000 | 150.3 | nA | ff_hot | 0.022366 | 150.3 | met on the schematic |
+| time until a ring released from the still pattern runs steadily, worst of four runs | at most 30 |  | ns |  |  |  | not measured |
+| release_time at ss_cold alone, for the planted fault | at most 30 | 11.357 | ns | ss_cold | 11.357 | 11.357 | met on the schematic |
+| clk_out's highest level while the ring is still, from 5 ns after the release until it runs, share of VDD | at most 10 |  | % |  |  |  | not measured |
+| kicks of the start circuit after the ring runs, sum of four runs | at most 0 |  |  |  |  |  | not measured |
+| runs still at the end of 32 ns, of ten releases from a balanced ring with 3 mV offsets, control at VDD | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
+| kicks of the start circuit on a running ring at 1.32 V, bottom of the control range and control at VDD | at most 0 | 0 |  | ff_cold | 0 | 0 | met on the schematic |
+| the start circuit's own supply current on a running ring at 1.32 V, the larger of the two controls | at most 1 | 25.981 | uA | ff_hot | 25.545 | 25.981 | missed on the schematic |
 
 `signoff/vco_core.toml` holds the tuning range on Magic's own extraction of `vco_core`, finger by
-finger, with the other blocks as schematics. Its verdict in the same run was `SIGNOFF PASS`: zero DRC
-errors, an LVS match, the planted layout fault caught, and the rows below. The drawn core's area is
-1358.3 um2.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| frequency at the bottom of the control range, ring and replica extracted | at most 0.8 | 0.53644 | GHz | ff_hot | 0.21564 | 0.53644 | met, extracted |
-| frequency at the top of the control range, ring and replica extracted | at least 1.6 | 1.8703 | GHz | ss_cold | 1.8703 | 2.7075 | met, extracted |
-
-The two extractions differ by the gate capacitance that PSP gives a finger described on its own, so the
-finger-by-finger netlist runs 8.6% slower at the top at ss_cold. The design notes give the comparison.
+finger, with the other blocks as schematics. Its last whole run in CI was of commit 6d2bbf2, before the
+start circuit (`SIGNOFF PASS`: zero DRC errors, an LVS match, the planted layout fault caught, and the
+top at ss_cold 1.8703 GHz). The drawn core is unchanged since, with an area of 1358.3 um2. With the start
+circuit and the present converter in the top, its tune bench reads 1.6728 GHz at ss_cold (`signoff sim
+signoff/vco_core.toml tune --corner ss_cold`, commit af99754), against the 1.6 GHz row.
 
 ## Set-up and use
 
@@ -168,32 +186,12 @@ the bracket. It gives no figure unless the last run lies within 0.5% of the targ
 
 ## CPU time
 
-Each run is one ngspice process on one thread. The times below are the wall-clock times of each bench's
-runs in the same CI run, summed over the five corners and the samples (from the times of each run's
-command and log files), on 8 cores that were all busy, so they stand close to CPU time. The whole CI
-run took 17.9 minutes of wall-clock time and 92.7 minutes of user CPU time.
-
-| Configuration and bench | Runs | Seconds |
-|---|---|---|
-| vco: startup | 5 | 1157 |
-| vco: planted fault, copy mirror on the wrong node (model bench again) | 5 | 819 |
-| vco: supply | 5 | 759 |
-| vco: model | 5 | 747 |
-| vco: duty | 5 | 627 |
-| vco_core: tune, finger by finger | 5 | 614 |
-| vco: noise | 5 | 373 |
-| vco: tune | 5 | 153 |
-| vco: power | 1 | 93 |
-| vco: replica | 150 | 81 |
-| vco: clock | 5 | 80 |
-| vco: converter | 5 | 11 |
-| vco: stb | 5 | 6 |
-| vco: planted fault, OTA inputs swapped (stb again) | 5 | 5 |
-| all | 211 | 5526 |
-
-That is 1.5 CPU-hours, so a machine with 2 cores needs about 47 minutes for the two `signoff run`
-calls. DRC, LVS, the extraction, the layout fault, the tests and the model testbench (about 30 s in that run, 16 s since the copy current is solved once) add
-about a minute. The supply, duty, power and noise benches take most of their time in the search, six
-runs at the most, and the model bench in its nine transients. The tune bench of `signoff/vco_core.toml`
-costs four times that of `signoff/vco.toml`, because Magic's netlist holds 284 devices in the core
-against 35 with the fingers merged.
+Each run is one ngspice process on one thread. The CI run of commit c8e37d8 shared the machine's 8 cores
+with other runs for part of its time, and its total CPU time was not recorded, so its run times do not
+stand for CPU time and no table is given from it. Against the last table (the CI run of commit 6d2bbf2,
+92.7 CPU-minutes), this work adds the release, balanced and quiet benches (their CPU-seconds at one
+corner on this machine: about 110 to 180 for release, 310 for balanced, 100 to 120 for quiet), the
+converter bench's running step and hold release (about 40 s a corner), and the current by block in the
+supply bench at every corner (one run a corner), and saves about 570 s by judging the planted bias
+fault at tt alone. The 2 us ramps are kept out of CI (`make slow-ramps`), since three controls at two
+corners would add about half an hour. No recorded run shows yet whether CI stays within 2 CPU-hours.
