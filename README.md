@@ -50,7 +50,7 @@ judged only where a still time exists. The other misses, the rail step and the s
 current, stand in `signoff/pending`. All three planted faults of this configuration were caught.
 `make check` stops at the first configuration that fails, so `signoff/vco_core.toml` did not run; its
 last run is described below. A clean-clone CI run of f55b0d2 with an empty HOME was started after it and
-had not finished when this was written. `doc/datasheet.rst` still gives the tables of the CI run of
+stopped unfinished, so no finished CI run of the present commit is recorded here. `doc/datasheet.rst` still gives the tables of the CI run of
 commit 6d2bbf2.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
