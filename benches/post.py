@@ -126,14 +126,15 @@ def release_run(name, volts):
     """Figures of one release of a still ring: when it runs, clk_out's highest level before that, and the kicks."""
     vectors = ("xvco.ph3p", "xvco.ph3n", "clk_out", "xvco.xstart.kick", "xvco.hold")
     time, values = read_wrdata(folder() / f"release_{name}.dat", vectors)
-    start = guarded(running_since, time, values["xvco.ph3p"] - values["xvco.ph3n"], longest=RELEASE_LONGEST)
+    stage4 = values["xvco.ph3p"] - values["xvco.ph3n"]
+    start = guarded(running_since, time, stage4, longest=RELEASE_LONGEST)
     found = {
         "t_run_ns": start * 1e9,
         "kicks": pulses_after(time, values["xvco.xstart.kick"], volts / 2, 0.0),
         "kicks_running": pulses_after(time, values["xvco.xstart.kick"], volts / 2, start),
         "holds_running": pulses_after(time, values["xvco.hold"], volts / 2, start),
     }
-    still = (time >= RELEASE_SETTLE) & (time <= start) & quiet_since(time, values["xvco.ph3p"] - values["xvco.ph3n"], RELEASE_LONGEST)
+    still = (time >= RELEASE_SETTLE) & (time <= start) & quiet_since(time, stage4, RELEASE_LONGEST)
     if still.any():
         found["clk_still_pct"] = 100 * float(values["clk_out"][still].max()) / volts
     return found
