@@ -26,6 +26,9 @@ TARGET = 1.2e9
 RAMP_US = 10.0
 # The model in Icarus and the fit's own arithmetic must give the same frequency, or vco.sv and modelfit.py differ.
 AGREEMENT = 0.002
+# The parameters that a user instantiates with model/vco.sv, judged against the transistors at the corner of their fit.
+SHIPPED = ROOT / "model/vco_params_tt.svh"
+SHIPPED_CORNER = re.compile(r"(?m)^// Parameters of model/vco\.sv at corner (?P<corner>\w+),")
 SWEEPS = ("nominal", "supply_low", "supply_high", "temp_low", "temp_high")
 VECTORS = ("v(vctrl)", "v(vbp)", "i(vprobe)", "@n.xbias.xcontrol.nsg13_lv_nmos[ids]", "@n.xbias.xcopy.nsg13_lv_nmos[ids]")
 
@@ -150,8 +153,40 @@ def write_parameters(path, parameters, corner_name):
     path.write_text("\n".join(lines) + "\n")
 
 
+def shipped_parameters(path=SHIPPED):
+    """The text of a parameter file written by write_parameters, and the corner that its header names."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SimulationFailed(f"the shipped parameters cannot be read: {error}") from None
+    found = SHIPPED_CORNER.findall(text)
+    if len(found) != 1 or "`define VCO_PARAMETERS" not in text:
+        raise SimulationFailed(f"{path}: not a parameter file of benches/model.py with one corner in its header")
+    return text, found[0]
+
+
+def largest_error_pct(transistor, model):
+    """Largest abs(f_model / f_transistor - 1) in percent, over the controls of transistor, each found in model."""
+    if not transistor:
+        raise MeasureError("no transistor frequency to compare with")
+    errors = []
+    for control, hertz in transistor.items():
+        key = round(control, 6)
+        if key not in model:
+            raise MeasureError(f"the model gave no frequency at {control:.3f} V")
+        if not (math.isfinite(hertz) and hertz > 0 and math.isfinite(model[key]) and model[key] > 0):
+            raise MeasureError(f"a frequency at {control:.3f} V is not a positive number")
+        errors.append(abs(100.0 * (model[key] / hertz - 1.0)))
+    return max(errors)
+
+
 def run_model(folder, parameters, controls, c):
     write_parameters(folder / "vco_params.svh", parameters, setting("corner"))
+    return run_icarus(folder, controls, c)
+
+
+def run_icarus(folder, controls, c):
+    """Compiles model/vco.sv with folder/vco_params.svh, runs model/vco_measure.sv at the controls, and reads its lines."""
     command = ["iverilog", "-g2012", "-Wall", "-I", str(folder), "-I", str(ROOT / "model"), "-o", str(folder / "model.vvp"),
                str(ROOT / "model/vco.sv"), str(ROOT / "model/vco_measure.sv")]
     compiled = subprocess.run(command, capture_output=True, text=True, timeout=300)
@@ -218,7 +253,16 @@ def model_bench():
             raise SimulationFailed(f"Icarus gives {hertz:.6g} Hz at {control} V and the fit {expected:.6g} Hz")
 
     transistor = {control: ring_frequency(f"check{index}", control) for index, control in enumerate(checks)}
-    errors = {control: 100 * (model[round(control, 6)] / hertz - 1) for control, hertz in transistor.items()}
+
+    # The shipped parameters at the same check controls, where the corner is the one that they were fitted at.
+    shipped_text, shipped_corner = shipped_parameters()
+    shipped = None
+    if shipped_corner == setting("corner"):
+        shipped_folder = folder / "shipped"
+        shipped_folder.mkdir(exist_ok=True)
+        (shipped_folder / "vco_params.svh").write_text(shipped_text)
+        found = run_icarus(shipped_folder, checks, c)["frequency"]
+        shipped = {round(control, 6): hertz for control, hertz in found}
 
     with open(folder / "model.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -231,11 +275,15 @@ def model_bench():
         for control in curve:
             writer.writerow([f"{control:.3f}", f"{model[round(control, 6)] / 1e9:.6f}"])
 
-    figures = {"f_error_pct": max(abs(error) for error in errors.values())}
+    figures = {"f_error_pct": largest_error_pct(transistor, model)}
+    if shipped is not None:
+        figures["f_error_shipped_pct"] = largest_error_pct(transistor, shipped)
     for control, hertz in transistor.items():
         label = f"{round(control * 1000)}mv"
         figures[f"f_transistor_{label}_ghz"] = hertz / 1e9
         figures[f"f_model_{label}_ghz"] = model[round(control, 6)] / 1e9
+        if shipped is not None:
+            figures[f"f_shipped_{label}_ghz"] = shipped[round(control, 6)] / 1e9
     figures["f_model_lo_ghz"] = model[round(c["vctrl_lo"], 6)] / 1e9
     figures["f_model_hi_ghz"] = model[round(c["vctrl_hi"], 6)] / 1e9
     for control, hertz in ring:

@@ -241,3 +241,48 @@ def test_garbled_model_output_fails():
 @pytest.mark.parametrize("temp, expected", [(27.0, (2.0, 52.0)), (-40.0, (-40.0, -15.0)), (125.0, (100.0, 125.0))])
 def test_temperature_pair_stays_in_range(temp, expected):
     assert model.temperatures(temp) == expected
+
+
+# SHIPPED PARAMETERS
+
+def test_largest_error_has_its_sign_and_scale():
+    transistor = {0.2: 1.0e9, 0.5: 2.0e9}
+    assert model.largest_error_pct(transistor, {0.2: 1.02e9, 0.5: 1.9e9}) == pytest.approx(5.0)
+    assert model.largest_error_pct(transistor, {0.2: 0.95e9, 0.5: 2.02e9}) == pytest.approx(5.0)
+    # A model at twice the frequency is 100% off, and one at half is 50% off, each at its own control.
+    assert model.largest_error_pct(transistor, {0.2: 2.0e9, 0.5: 2.0e9}) == pytest.approx(100.0)
+    assert model.largest_error_pct(transistor, {0.2: 1.0e9, 0.5: 1.0e9}) == pytest.approx(50.0)
+
+
+def test_largest_error_in_both_orders():
+    transistor = {0.2: 1.0e9, 0.5: 2.0e9, 0.85: 3.0e9}
+    shipped = {0.2: 1.01e9, 0.5: 2.1e9, 0.85: 3.03e9}
+    backwards = dict(reversed(list(transistor.items())))
+    assert model.largest_error_pct(transistor, shipped) == pytest.approx(5.0)
+    assert model.largest_error_pct(backwards, shipped) == pytest.approx(5.0)
+
+
+def test_largest_error_with_a_missing_or_bad_frequency_fails():
+    with pytest.raises(MeasureError):
+        model.largest_error_pct({0.2: 1e9, 0.5: 2e9}, {0.2: 1e9})
+    with pytest.raises(MeasureError):
+        model.largest_error_pct({0.2: 1e9}, {0.2: float("nan")})
+    with pytest.raises(MeasureError):
+        model.largest_error_pct({0.2: 0.0}, {0.2: 1e9})
+    with pytest.raises(MeasureError):
+        model.largest_error_pct({}, {0.2: 1e9})
+
+
+def test_shipped_parameters_name_their_corner(tmp_path):
+    text, corner = model.shipped_parameters()
+    assert corner == "tt" and "`define VCO_PARAMETERS" in text
+    written = tmp_path / "vco_params.svh"
+    model.write_parameters(written, parameters(), "ss_cold")
+    assert model.shipped_parameters(written)[1] == "ss_cold"
+
+
+def test_shipped_parameters_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(model.SimulationFailed):
+        model.shipped_parameters(tmp_path / "missing.svh")
+    with pytest.raises(model.SimulationFailed):
+        model.shipped_parameters(Path(__file__).parent / "cases/model/params_no_corner.svh")
