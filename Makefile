@@ -21,10 +21,17 @@ model-test:
 	vvp -n $(MODEL_BUILD)/vco_tb.vvp > $(MODEL_BUILD)/vco_tb.log 2>&1; status=$$?; cat $(MODEL_BUILD)/vco_tb.log; test $$status -eq 0
 	grep -q "^MODEL TEST PASS" $(MODEL_BUILD)/vco_tb.log
 
-# Typical-corner parameters of the model for its testbench, from a run of the model bench at tt
+# Typical-corner parameters of the model for its testbench, from a run of the model bench at tt. The run's exit
+# status also holds the row model_shipped, which judges the committed file that this target replaces, so the target
+# requires instead that the run printed every other row of the bench as met and wrote the fitted parameters.
 MODEL_RUN := build/signoff/model_params
 model-params: pex
-	signoff sim signoff/vco.toml model --corner tt --out $(MODEL_RUN)
+	mkdir -p build/signoff
+	signoff sim signoff/vco.toml model --corner tt --out $(MODEL_RUN) > $(MODEL_RUN).log 2>&1; \
+		echo "signoff sim exit status $$?" >> $(MODEL_RUN).log; cat $(MODEL_RUN).log
+	grep "^row " $(MODEL_RUN).log | grep -v "^row model_shipped, " > $(MODEL_RUN).rows
+	test -s $(MODEL_RUN).rows && ! grep -v "^row [a-z_]*, met on " $(MODEL_RUN).rows
+	test -s $(MODEL_RUN)/spec/model/tt/vco_params.svh
 	( echo "// Copied by make model-params from the model bench's run at tt. Do not edit."; \
 		cat $(MODEL_RUN)/spec/model/tt/vco_params.svh ) > model/vco_params_tt.svh
 

@@ -11,7 +11,7 @@ from records import CORNERS, RecordError, bench_figures, read_values, spread  # 
 HEADER = ".. Written by doc/datasheet.py from {run}. Do not edit.\n\n"
 
 # Rows judged on the model, and the one that is an estimate from .noise
-MODEL_ROWS = ("model", "model_f_low", "model_f_high")
+MODEL_ROWS = ("model", "model_tt", "model_shipped", "model_f_low", "model_f_high")
 ESTIMATE_ROWS = ("jitter",)
 
 MODEL_FIGURES = (

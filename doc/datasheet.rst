@@ -59,7 +59,8 @@ Operating conditions
      - tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C), ff_cold (1.32 V, -40 C),
        ff_hot (1.32 V, 125 C), with worst-case resistors and capacitors at ss and best-case at ff
    * - Control source
-     - 10 kOhm with 2 pF to vss at the pin
+     - 10 kOhm with 2 pF to vss at the pin, moving slowly against the replica loop, as a PLL's loop
+       filter moves it
    * - Reference
      - 20 uA from a source with 1 MOhm and 0.2 pF, on its own supply
    * - Load
@@ -154,7 +155,8 @@ V\ :sub:`sw` / I\ :sub:`tail` + t\ :sub:`0`. The model bench fits them at each c
 the bias path and replica loop and from three whole-VCO runs at 0.25, 0.50 and 0.75 V, and compares the
 model with whole-VCO runs at ``vctrl_lo``, 0.30, 0.40, 0.60, 0.70 V and ``vctrl_hi``, which the fit did
 not use. Each corner's parameters are written to ``vco_params.svh`` in its run folder, and
-``model/vco_params_tt.svh`` holds those of tt.
+``model/vco_params_tt.svh`` holds those of tt, which the row ``model_shipped`` judges against the
+transistors at the check controls.
 
 .. include:: tables/model.rst
 
@@ -207,6 +209,8 @@ Known limitations
   0.6 V of control and at tt with VDD of control.
 - A 60 mV step of the supply moves the frequency by up to 8.5% for a few ns (rail-step bench), against
   our own 1% target.
+- A fast step of the control across most of its range stops the ring for several periods, with clk_out
+  resting between the rails, until the bias path and the replica loop settle.
 - The start circuit draws up to about 26 uA while the ring runs.
 - Start-up takes up to 187.4 ns against the 200 ns row, over our own 150 ns target.
 - Only ``vco_core`` is drawn. The bias path, the OTA and the converter are judged as schematics with

@@ -1499,8 +1499,8 @@ blocks as schematics. The CI run of commit 6d2bbf2 gave the same figures. The fr
      - 0.26
      - 0.65
 
-The model's 1.2 GHz control at tt, 0.435 V, is the one that the supply bench's search finds on the
-transistors. The model's supply shift holds only what the block sweeps see, which is the bias path and
+In that run the model's 1.2 GHz control at tt, 0.435 V, was the one that the supply bench's search found
+on the transistors. The model's supply shift holds only what the block sweeps see, which is the bias path and
 the replica at DC. The supply bench on the transistors gives 0.24 (tt), 0.61 (ss_cold), 0.13 (ss_hot),
 0.39 (ff_cold) and 0.25% (ff_hot) (CI run of commit 886996c), so the model leaves out the crossing
 starvation of the ring at ss_cold and overstates the shift at ff_hot, where the DC tail current rises
@@ -1515,14 +1515,19 @@ a 0.45 V swing and 20 fF give exactly 720 ps), a supply step and a 10 K step aga
 scaled by their terms, the clock held low below ``VDD_RUN`` and its restart, the first edge at half a
 period from time zero, rising tuning over 0.2 to 0.85 V with the typical parameters, and the 1.2 GHz
 control. The typical parameters are ``model/vco_params_tt.svh``, which ``make model-params`` copies
-from a run of the model bench at tt.
+from a run of the model bench at tt. That target fails unless the run prints every other row of the
+model bench as met and writes the parameters. It does not hold to the run's exit status, which also
+judges the committed file that it replaces.
+
+The model row judges the fit that each run makes afresh, and the testbench runs the committed file
+against itself, so neither sees a committed file of an older circuit. The row ``model_shipped``
+therefore runs ``model/vco.sv`` with ``model/vco_params_tt.svh`` in Icarus at the model bench's six
+check controls at tt, against the same whole-VCO runs, and holds the error to 3%.
 
 It also records a supply ramp that is too long for transistors in CI: 20 us from 1.08 to 1.32 V with a
-ripple of 15 mV peak at 20 MHz, at the 1.2 GHz control, each period read on its own. With the
-parameters of the model bench at tt on commit 6295b70 the frequency stayed within 1.1988 to
-1.2012 GHz, a deviation of 0.194% of 1.2 GHz. The model bench prints the same record over 10 us at each
-corner as ``ramp_df_pct``: 0.19 (tt), 0.14 (ss_cold), 0.22 (ss_hot), 0.29 (ff_cold) and 0.72%
-(ff_hot). Like the model's supply figure, it holds the bias path's share only.
+ripple of 15 mV peak at 20 MHz, at the 1.2 GHz control, each period read on its own. The model bench
+prints the same record over 10 us at each corner as ``ramp_df_pct``. The datasheet (Model) gives both
+records from the CI run. Like the model's supply figure, they hold the bias path's share only.
 
 Planted circuit fault of the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -423,3 +423,21 @@ letter for the block: C for the converter, S for the start circuit, B for the bi
      - minor
      - Described, with the reason for their removal.
      - None.
+
+Faults found in use
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - The committed typical parameters were of an older circuit and ran 12% fast at tt; nothing compared them with the transistors.
+     - serious
+     - Fitted again by ``make model-params``.
+     - Row ``model_shipped`` at tt in CI.

@@ -62,4 +62,5 @@ def test_rows_table_marks_where_each_row_comes_from(tmp_path):
     assert "0.244" in text and "0.595" in text and "ss_cold / ff_hot" in text
     assert "extracted core" in text
     assert datasheet.source_of("signoff/vco.toml", "model") == "model"
+    assert datasheet.source_of("signoff/vco.toml", "model_shipped") == "model"
     assert datasheet.source_of("signoff/vco_core.toml", "f_low") == "extracted"

@@ -127,7 +127,7 @@ Other targets:
 | `make duty-mismatch MISMATCH_JOBS=3` | 30 mismatch samples of the duty bench at ss_cold and at ff_hot (`benches/mismatch.toml`), outside CI, recorded in `doc/duty_mismatch.txt` |
 | `make slow-ramps SLOW_RAMP_JOBS=2` | start-up after 2 us ramps of every supply at every corner (`SLOW_RAMP_CORNERS`), outside CI, recorded in `doc/slow_ramps.txt` |
 | `make model-test` | the self-checking Icarus testbench of the model, with its 20 us supply-ramp record (part of `make check`) |
-| `make model-params` | runs the model bench at tt and copies its fitted parameters into `model/vco_params_tt.svh`, which the testbench uses |
+| `make model-params` | runs the model bench at tt and copies its fitted parameters into `model/vco_params_tt.svh`, which the testbench uses and the row `model_shipped` judges; it fails unless the bench's other rows are met |
 | `make plots` | the datasheet's plots in `doc/plots/` from a finished `make signoff` (`PLOT_RUN`, by default `build/signoff/vco`) and `doc/duty_mismatch.txt`; it never starts a run |
 | `make datasheet DATASHEET_RUN="..."` | the tables of `doc/datasheet.rst` in `doc/tables/` from a finished `make signoff`, naming the run as given |
 
@@ -178,7 +178,7 @@ clk_out.
 | operating | deck | DC point at `vctrl_hi`, no row, run with `--schematic` since it reads devices by name | crossing headroom, converter branch currents, `stage_step_mv` (large when the DC point rests in the common-mode latch) |
 | bias_supply | deck | `vco_bias` alone with `vbp` held at its 1.08 V swing below VDD, vdd from 1.08 to 1.32 V, no row | `bias_shift_pct`, the largest spread of the current sunk from `vbp` over 0.3 to 0.6 V of control |
 | tuning | command | 14 controls, no row | the tuning table of `make` |
-| model | command | DC sweeps of the bias path and replica loop at the corner, at `vdd_lo` and `vdd_hi` and at two temperatures; three whole-VCO runs at 0.25, 0.50 and 0.75 V; the model in Icarus; whole-VCO runs at `vctrl_lo`, 0.30, 0.40, 0.60, 0.70 V and `vctrl_hi` | `f_error_pct`, the largest abs(f_model / f_transistor - 1) at those six controls; the fitted parameters; `f_model_lo_ghz`, `f_model_hi_ghz`; the model's supply shift and a 10 us supply-ramp record |
+| model | command | DC sweeps of the bias path and replica loop at the corner, at `vdd_lo` and `vdd_hi` and at two temperatures; three whole-VCO runs at 0.25, 0.50 and 0.75 V; the model in Icarus; whole-VCO runs at `vctrl_lo`, 0.30, 0.40, 0.60, 0.70 V and `vctrl_hi` | `f_error_pct`, the largest abs(f_model / f_transistor - 1) at those six controls; at tt, `f_error_shipped_pct`, the same for the model with the committed `model/vco_params_tt.svh`; the fitted parameters; `f_model_lo_ghz`, `f_model_hi_ghz`; the model's supply shift and a 10 us supply-ramp record |
 | noise | command | control searched for 1.2 GHz, then `.noise` with stage 1's inputs held at the crossing level | `period_jitter_fs`, an estimate from `.noise` (ngspice has no periodic noise analysis), with the slope and the stage's integrated noise |
 
 A search runs both ends of the control range, then at most four runs of Illinois regula falsi inside
