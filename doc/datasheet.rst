@@ -73,7 +73,7 @@ Every figure below comes from |run|. The column "From" says what was simulated:
 
 - *extracted core*: the whole VCO in ngspice with ``vco_core`` (ring and replica) as extracted from
   its layout, each device's fingers merged as the schematic has them, and ``vco_bias``, ``vco_ota``,
-  ``vco_d2s`` and the buffer as schematics with estimated wire loads (``signoff/vco.toml``).
+  ``vco_d2s``, ``vco_start`` and the buffer as schematics with estimated wire loads (``signoff/vco.toml``).
 - *extracted*: the same, with Magic's extraction of ``vco_core`` finger by finger
   (``signoff/vco_core.toml``).
 - *model*: the real-number model of ``model/vco.sv``, fitted at the same corner.
@@ -83,12 +83,10 @@ where a row has samples. Typical is the value at tt.
 
 .. include:: tables/rows.rst
 
-The tables above are from the CI run of commit 6d2bbf2, before the start circuit and the converter's
-tail on ``vbn``; they were not regenerated from the later run. In the CI run of commit c8e37d8 (README),
-every row of the specification is met at every corner. Of the project's own rows, the rail step (8.7%
-at ss_cold against our 1%) and the start circuit's running current (26 uA against 1 uA) are missed and
-stand in ``signoff/pending``, the release rows had no figure at ff_cold because of a bench fault since
-fixed, and the supply shift reads 1.26% at ss_cold against the 1% stretch row.
+In |run| every row of the specification is met at every corner, and the supply shift reads 1.26% at
+ss_cold against the 1% stretch goal. Of the project's own rows, the rail step (8.7% at ss_cold
+against our 1%) and the start circuit's running current (26 uA against 1 uA) are missed and stand in
+``signoff/pending``.
 
 Area
 ----
@@ -207,7 +205,7 @@ Known limitations
   release, balanced-release and slow-ramp benches reach, but its sensor does not see a still state whose
   low level lies above about 0.51 V (ss_cold) to 0.6 V (ss_hot), which exists at ss_cold with 0.5 to
   0.6 V of control and at tt with VDD of control.
-- A 60 mV step of the supply moves the frequency by up to 8.5% for a few ns (rail-step bench), against
+- A 60 mV step of the supply moves the frequency by up to 8.7% for a few ns (rail-step bench), against
   our own 1% target.
 - A fast step of the control across most of its range stops the ring for several periods, with clk_out
   resting between the rails, until the bias path and the replica loop settle.
@@ -216,8 +214,8 @@ Known limitations
 - Only ``vco_core`` is drawn. The bias path, the OTA and the converter are judged as schematics with
   estimated wire loads.
 
-.. |run| replace:: the CI run of commit 6d2bbf2 (``bash .ci/run`` on a clean clone, with an empty HOME)
+.. |run| replace:: the CI run of commit 302e0d1 (``bash .ci/run`` on a clean clone, with an empty HOME)
 .. |core_run| replace:: the same run of ``signoff/vco_core.toml``
 .. |area| replace:: 1358.3
-.. |ramp| replace:: in the same CI run the frequency stayed within 1.1988 to 1.2012 GHz at 0.4349 V of control, a deviation of 0.194% of 1.2 GHz, which covers the bias path's share of the supply shift only
+.. |ramp| replace:: in the same CI run the frequency stayed within 1.1989 to 1.2011 GHz at 0.4667 V of control, a deviation of 0.190% of 1.2 GHz, which covers the bias path's share of the supply shift only
 .. |duty_run| replace:: circuit of commit 3d8cbf1, with the converter before its tail moved to ``vbn``; the run on the present converter did not finish (design notes, converter)

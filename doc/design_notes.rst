@@ -1160,7 +1160,7 @@ Datasheet plots
 of ``signoff/vco.toml`` (``PLOT_RUN``, by default ``build/signoff/vco``) and from the duty mismatch
 record, and it never starts a run. A record that a plot needs and that is missing or cannot be read
 stops it before any plot is drawn. The committed plots were drawn with ``make plots`` in the clean clone
-of the CI run of commit 6d2bbf2, from that run's folder.
+of the CI run of commit 302e0d1, from that run's folder.
 
 .. list-table::
    :header-rows: 1
@@ -1170,16 +1170,16 @@ of the CI run of commit 6d2bbf2, from that run's folder.
      - Figures read
    * - ``tuning.png``, ``model_error.png``
      - model bench, five corners
-     - six check controls a corner and the model's 25 mV curve, largest error 1.27% (ss_cold)
+     - six check controls a corner and the model's 25 mV curve, largest error 1.58% (ss_cold)
    * - ``loop_gain.png``
      - stb bench, five corners
-     - least phase margin 68.31 deg (ff_cold, ``vctrl_lo``) to 79.83 deg (ff_hot)
+     - least phase margin 69.23 deg (ff_cold, ``vctrl_lo``) to 80.25 deg (ff_hot)
    * - ``supply.png``
      - supply bench, five corners
-     - spread 0.133% (ss_hot) to 0.613% (ss_cold)
+     - spread 0.247% (ss_hot) to 1.261% (ss_cold)
    * - ``startup.png``
      - startup bench, tt and ss_cold
-     - 167.9 and 84.2 ns (tt), 182.5 and 92.4 ns (ss_cold), at ``vctrl_lo`` and ``vctrl_hi``
+     - 172.2 and 84.8 ns (tt), 187.4 and 92.7 ns (ss_cold), at ``vctrl_lo`` and ``vctrl_hi``
    * - ``duty_mismatch.png``
      - the duty mismatch record
      - as recorded there

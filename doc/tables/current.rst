@@ -1,4 +1,4 @@
-.. Written by doc/datasheet.py from the CI run of commit 6d2bbf2 (bash .ci/run on a clean clone, empty HOME). Do not edit.
+.. Written by doc/datasheet.py from the CI run of commit 302e0d1 (bash .ci/run on a clean clone, empty HOME). Do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -6,14 +6,16 @@
    * - Block
      - Current (uA)
    * - Ring and replica (vco_core)
-     - 551.5
+     - 634.0
    * - Converter (vco_d2s)
-     - 502.1
+     - 98.8
    * - Bias path (vco_bias)
-     - 48.5
+     - 53.1
    * - Replica OTA (vco_ota)
      - 13.5
+   * - Start circuit (vco_start)
+     - 9.5
    * - Sum of the blocks
-     - 1115.5
+     - 809.0
    * - VDD current of the whole VCO (row idd)
-     - 1115.6
+     - 809.0

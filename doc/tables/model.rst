@@ -1,4 +1,4 @@
-.. Written by doc/datasheet.py from the CI run of commit 6d2bbf2 (bash .ci/run on a clean clone, empty HOME). Do not edit.
+.. Written by doc/datasheet.py from the CI run of commit 302e0d1 (bash .ci/run on a clean clone, empty HOME). Do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -12,11 +12,11 @@
      - ff_hot
    * - Largest model error over the check controls
      - %
-     - 0.1545
-     - 1.266
-     - 0.715
-     - 0.759
-     - 0.7989
+     - 0.1516
+     - 1.585
+     - 1.161
+     - 1.554
+     - 0.802
    * - Degeneration of the control device
      - kOhm
      - 18.6
@@ -61,25 +61,25 @@
      - 0.005744
    * - Stage capacitance
      - fF
-     - 13.95
-     - 20.43
-     - 20.14
-     - 12.97
-     - 24.56
+     - 11.09
+     - 20.25
+     - 20.81
+     - 11.07
+     - 24.98
    * - Rise of the capacitance with swing
      - fF/V
-     - 14.5
-     - -1.312
-     - 0.2877
-     - 17.96
-     - -6.193
+     - 25.61
+     - 2.542
+     - 3.447
+     - 26.83
+     - 0.4051
    * - Stage delay offset
      - ps
-     - 0.3311
-     - 11.11
-     - 10.98
-     - -0.7911
-     - 9.475
+     - -2.792
+     - 12.32
+     - 11.88
+     - -1.949
+     - 8.749
    * - Tail law against the block sweep, largest error
      - %
      - 0.5086
@@ -89,22 +89,22 @@
      - 1.419
    * - Model's control for 1.2 GHz
      - V
-     - 0.4349
-     - 0.54
-     - 0.4988
-     - 0.3806
-     - 0.3495
+     - 0.4667
+     - 0.585
+     - 0.5399
+     - 0.4054
+     - 0.3745
    * - Model's shift from 1.08 to 1.32 V at 1.2 GHz
      - %
-     - 0.1728
-     - 0.1228
-     - 0.1938
-     - 0.2607
-     - 0.6476
+     - 0.1692
+     - 0.1197
+     - 0.1902
+     - 0.2547
+     - 0.6396
    * - Model's deviation over a 10 us supply ramp with ripple
      - %
-     - 0.1932
-     - 0.1373
-     - 0.2167
-     - 0.2911
-     - 0.7234
+     - 0.1894
+     - 0.1336
+     - 0.2123
+     - 0.2848
+     - 0.7144

@@ -1,4 +1,4 @@
-.. Written by doc/datasheet.py from the CI run of commit 6d2bbf2 (bash .ci/run on a clean clone, empty HOME). Do not edit.
+.. Written by doc/datasheet.py from the CI run of commit 302e0d1 (bash .ci/run on a clean clone, empty HOME). Do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -12,36 +12,36 @@
      - ff_hot
    * - Control found for 1.2 GHz
      - V
-     - 0.4352
-     - 0.5372
-     - 0.4989
-     - 0.38
-     - 0.3488
+     - 0.4669
+     - 0.5794
+     - 0.5383
+     - 0.4049
+     - 0.3742
    * - Edge slope at the crossing
      - V/ns
-     - 4.96
-     - 6.063
-     - 5.027
-     - 4.682
-     - 3.09
+     - 4.997
+     - 5.908
+     - 4.91
+     - 4.751
+     - 3.075
    * - Integrated noise of one stage
      - uV rms
-     - 2049
-     - 2344
-     - 2217
-     - 1781
-     - 1754
+     - 1922
+     - 2103
+     - 2092
+     - 1678
+     - 1666
    * - Jitter of one edge
      - fs rms
-     - 413
-     - 386.6
-     - 441
-     - 380.4
-     - 567.7
+     - 384.6
+     - 355.9
+     - 426
+     - 353.1
+     - 541.7
    * - Period jitter (estimate)
      - fs rms
-     - 1168
-     - 1094
-     - 1247
-     - 1076
-     - 1606
+     - 1088
+     - 1007
+     - 1205
+     - 998.7
+     - 1532

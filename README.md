@@ -36,22 +36,18 @@ repeats while the ring is still, and holds clk_out low through the converter's `
 
 ## Results
 
-The figures below are from the CI run (`bash .ci/run` on a clean clone of commit c8e37d8, with an empty
+The figures below are from the CI run (`bash .ci/run` on a clean clone of commit 302e0d1, with an empty
 HOME, on this machine's 8 cores), copied as `signoff run` printed them in its `spec/table.md`. In every
 row of `signoff/vco.toml` the ring core `vco_core` is the extracted layout, with the fingers of each
 device merged (`make pex`), and `vco_bias`, `vco_ota`, `vco_d2s`, `vco_start` and the buffer are
 schematics. `signoff` labels these rows "on the schematic" because some blocks are schematics. The model
-rows judge the real-number model (`model/vco.sv`), fitted at each corner, against whole-VCO runs with the
-core extracted. The jitter row is an estimate from `.noise`, since ngspice has no periodic noise analysis.
-The verdict of `signoff/vco.toml` in that run was `SIGNOFF FAIL`. The release rows had no figure at
-ff_cold, where the ring left the still pattern within 5 ns in every run and the bench then printed
-nothing; commit f55b0d2 fixes the bench so that the time to run stands and clk_out's still level is
-judged only where a still time exists. The other misses, the rail step and the start circuit's running
-current, stand in `signoff/pending`. All three planted faults of this configuration were caught.
-`make check` stops at the first configuration that fails, so `signoff/vco_core.toml` did not run; its
-last run is described below. A clean-clone CI run of f55b0d2 with an empty HOME was started after it and
-stopped unfinished, so no finished CI run of the present commit is recorded here. `doc/datasheet.rst` still gives the tables of the CI run of
-commit 6d2bbf2.
+rows judge the real-number model (`model/vco.sv`) against whole-VCO runs with the core extracted: the
+model row with the parameters fitted afresh at each corner, and `model_shipped` with the committed
+`model/vco_params_tt.svh` at tt. The jitter row is an estimate from `.noise`, since ngspice has no
+periodic noise analysis. The verdict of `signoff/vco.toml` was `SIGNOFF OPEN`: every row of the
+specification is met at every corner but the 1% supply stretch goal, and the rail step and the start
+circuit's running current are missed and stand in `signoff/pending`. All three planted faults of this
+configuration were caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -72,6 +68,7 @@ commit 6d2bbf2.
 | model's frequency at the bottom of the control range | at most 0.8 | 0.5424 | GHz | ff_hot | 0.22224 | 0.5424 | met on the schematic |
 | model's frequency at the top of the control range | at least 1.6 | 1.8363 | GHz | ss_cold | 1.8363 | 2.6626 | met on the schematic |
 | model against transistors at tt, the row that the planted bias fault is judged by | at most 3 | 0.15157 | % | tt | 0.15157 | 0.15157 | met on the schematic |
+| model with the committed typical parameters against transistors at tt, frequency over the check controls | at most 3 | 0.15157 | % | tt | 0.15157 | 0.15157 | met on the schematic |
 | peak frequency deviation after a 60 mV step of the IP's supply with a 100 ps edge, mid control | at most 1 | 8.7149 | % | ss_cold | 4.2911 | 8.7149 | missed on the schematic |
 | converter current at the 1.2 GHz control | at most 500 | 207.13 | uA | ff_hot | 83.374 | 207.13 | met on the schematic |
 | converter current at the 1.2 GHz control, target at the typical corner | at most 250 | 98.786 | uA | tt | 98.786 | 98.786 | met on the schematic (stretch) |
@@ -81,20 +78,18 @@ commit 6d2bbf2.
 | clk_out with the ring still and hold asserted | at most 50 | 0.019592 | mV | ff_hot | 4.5134e-06 | 0.019592 | met on the schematic |
 | converter current with the ring still and hold asserted | at most 1000 | 262.31 | nA | ff_hot | 0.006685 | 262.31 | met on the schematic |
 | clock buffer current with the ring still and hold asserted | at most 1000 | 150.3 | nA | ff_hot | 0.022366 | 150.3 | met on the schematic |
-| time until a ring released from the still pattern runs steadily, worst of four runs | at most 30 |  | ns |  |  |  | not measured |
+| time until a ring released from the still pattern runs steadily, worst of four runs | at most 30 | 16.114 | ns | ss_hot | 7.3559 | 16.114 | met on the schematic |
 | release_time at ss_cold alone, for the planted fault | at most 30 | 11.357 | ns | ss_cold | 11.357 | 11.357 | met on the schematic |
-| clk_out's highest level while the ring is still, from 5 ns after the release until it runs, share of VDD | at most 10 |  | % |  |  |  | not measured |
-| kicks of the start circuit after the ring runs, sum of four runs | at most 0 |  |  |  |  |  | not measured |
+| clk_out's highest level while the ring is still, from 5 ns after the release until it runs, share of VDD | at most 10 | 0.010065 | % | ss_cold | 0.002364 | 0.010065 | met on the schematic |
+| kicks of the start circuit after the ring runs, sum of four runs | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | runs still at the end of 32 ns, of ten releases from a balanced ring with 3 mV offsets, control at VDD | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
 | kicks of the start circuit on a running ring at 1.32 V, bottom of the control range and control at VDD | at most 0 | 0 |  | ff_cold | 0 | 0 | met on the schematic |
 | the start circuit's own supply current on a running ring at 1.32 V, the larger of the two controls | at most 1 | 25.981 | uA | ff_hot | 25.545 | 25.981 | missed on the schematic |
 
 `signoff/vco_core.toml` holds the tuning range on Magic's own extraction of `vco_core`, finger by
-finger, with the other blocks as schematics. Its last whole run in CI was of commit 6d2bbf2, before the
-start circuit (`SIGNOFF PASS`: zero DRC errors, an LVS match, the planted layout fault caught, and the
-top at ss_cold 1.8703 GHz). The drawn core is unchanged since, with an area of 1358.3 um2. With the start
-circuit and the present converter in the top, its tune bench reads 1.6728 GHz at ss_cold (`signoff sim
-signoff/vco_core.toml tune --corner ss_cold`, commit af99754), against the 1.6 GHz row.
+finger, with the other blocks as schematics. In the same CI run it gave `SIGNOFF PASS`: zero DRC errors,
+an LVS match, the planted layout fault caught, and the top at ss_cold 1.673 GHz against the 1.6 GHz row
+(1.812 GHz with the fingers merged). The drawn core has an area of 1358.3 um2.
 
 ## Set-up and use
 
@@ -186,12 +181,13 @@ the bracket. It gives no figure unless the last run lies within 0.5% of the targ
 
 ## CPU time
 
-Each run is one ngspice process on one thread. The CI run of commit c8e37d8 shared the machine's 8 cores
-with other runs for part of its time, and its total CPU time was not recorded, so its run times do not
-stand for CPU time and no table is given from it. Against the last table (the CI run of commit 6d2bbf2,
-92.7 CPU-minutes), this work adds the release, balanced and quiet benches (their CPU-seconds at one
-corner on this machine: about 110 to 180 for release, 310 for balanced, 100 to 120 for quiet), the
-converter bench's running step and hold release (about 40 s a corner), and the current by block in the
-supply bench at every corner (one run a corner), and saves about 570 s by judging the planted bias
-fault at tt alone. The 2 us ramps are kept out of CI (`make slow-ramps`), since three controls at two
-corners would add about half an hour. No recorded run shows yet whether CI stays within 2 CPU-hours.
+Each run is one ngspice process on one thread. The CI run of commit 302e0d1 ran alone on this machine's
+8 cores and took 1839 s and 11,200 CPU-seconds (3.11 CPU-hours: 11,144 s user and 56 s system, read by
+bash's `time` around `bash .ci/run`). That is over the 2 CPU-hours that CI is to stay within; on a
+machine of 2 cores it would take about 95 minutes or more, inside CI's 120 minutes but not within the
+hour. The overrun stands in `signoff/pending`. The spec check of `signoff/vco.toml` took 1280 s on the 8
+cores, its three planted faults 301 s, and `signoff/vco_core.toml` about 215 s. Taken in each run folder
+of that spec check from the first to the last file written, the benches took about 2310 CPU-seconds
+(startup), 1830 (supply), 1490 (duty), 1370 (model), 720 (noise), 370 (release), 350 (tune),
+320 (rail_step), 260 (balanced), and under 200 each for the others. The 2 us ramps are kept out of CI
+(`make slow-ramps`), since three controls at two corners would add about half an hour.
