@@ -12,7 +12,7 @@ import numpy as np
 import modelfit
 from figures import report
 from modelfit import FitError, Parameters
-from records import spread_pct
+from records import model_error_pct, spread_pct
 from vcobench import ROOT, SimulationFailed, clock_frequency, run_ngspice, setting, simulate
 from waveform import MeasureError, read_wrdata
 
@@ -169,15 +169,15 @@ def largest_error_pct(transistor, model):
     """Largest abs(f_model / f_transistor - 1) in percent, over the controls of transistor, each found in model."""
     if not transistor:
         raise MeasureError("no transistor frequency to compare with")
-    errors = []
     for control, hertz in transistor.items():
         key = round(control, 6)
         if key not in model:
             raise MeasureError(f"the model gave no frequency at {control:.3f} V")
         if not (math.isfinite(hertz) and hertz > 0 and math.isfinite(model[key]) and model[key] > 0):
             raise MeasureError(f"a frequency at {control:.3f} V is not a positive number")
-        errors.append(abs(100.0 * (model[key] / hertz - 1.0)))
-    return max(errors)
+    controls = list(transistor)
+    errors = model_error_pct([transistor[control] for control in controls], [model[round(control, 6)] for control in controls])
+    return float(np.max(np.abs(errors)))
 
 
 def run_model(folder, parameters, controls, c):
